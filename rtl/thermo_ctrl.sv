@@ -46,11 +46,13 @@ module thermo_ctrl (
     end
 
     // oscillator toggle, own domain
+    // It is held in reset whenever the analog part is off, so every wake-up starts from a known state.
+    // The oscillator is dead while en_a is low, so its release needs no synchroniser.
     logic osc_toggle;
 
-    always_ff @(posedge osc or negedge en) begin
-        if (!en) osc_toggle <= 1'b0;
-        else     osc_toggle <= ~osc_toggle;
+    always_ff @(posedge osc or negedge en_a) begin
+        if (!en_a) osc_toggle <= 1'b0;
+        else       osc_toggle <= ~osc_toggle;
     end
 
     // synchroniser and edge detect

@@ -13,8 +13,8 @@ class SweepError(ValueError):
     pass
 
 
-def read_sweep(path):
-    """Temperature and value pairs from a two-column text file; '#' starts a comment."""
+def read_sweep(path, column=1):
+    """Temperature and value pairs from a text file of columns; '#' starts a comment."""
     points = []
     try:
         lines = open(path).read().splitlines()
@@ -25,10 +25,11 @@ def read_sweep(path):
         if not text:
             continue
         fields = text.replace(",", " ").split()
-        if len(fields) != 2:
-            raise SweepError(f"{path}:{number}: expected two columns, got '{line}'")
+        if len(fields) <= column:
+            raise SweepError(f"{path}:{number}: no column {column} in '{line}'")
         try:
-            temperature, value = float(fields[0]), float(fields[1])
+            numbers = [float(field) for field in fields]
+            temperature, value = numbers[0], numbers[column]
         except ValueError as error:
             raise SweepError(f"{path}:{number}: not a number in '{line}'") from error
         points.append((temperature, value))
@@ -59,11 +60,12 @@ def delta(points, low=T_LOW, high=T_HIGH):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("sweep", help="two columns: temperature in C, value")
+    parser.add_argument("sweep", help="columns: temperature in C, then values")
+    parser.add_argument("--column", type=int, default=1, help="column of the value, counted from 0")
     parser.add_argument("--name", default="delta_pct", help="name of the printed figure")
     args = parser.parse_args()
     try:
-        value = delta(read_sweep(args.sweep))
+        value = delta(read_sweep(args.sweep, args.column))
     except SweepError as error:
         sys.exit(f"delta: {error}")
     print(f"{args.name} = {100 * value:.4f}")

@@ -1,0 +1,56 @@
+# fosse-thermo build and test
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+SIGNOFF ?= signoff
+export PDK_ROOT
+
+LEAVES := thermo_core offset_ref trim_subtractor relax_osc
+SCHEMATICS := $(LEAVES:%=xschem/%.sch)
+NETLISTS := $(LEAVES:%=build/%.spice)
+LIBERTY_TT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+# xschem wants a writable home with a .xschem folder, and an undo buffer in memory when runs overlap
+XSCHEM_HOME := $(CURDIR)/build/xschem_home
+XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
+
+.PHONY: all netlists conversion test pytest signoff clean
+.DELETE_ON_ERROR:
+
+all: netlists conversion
+
+netlists: $(NETLISTS) build/thermo_ctrl.vvp build/thermo_ctrl_cells.spice
+
+xschem/%.sch: spice/leaf/%.spice xschem/typeout.py
+	$(PYTHON) xschem/typeout.py $< -o $@
+
+build/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p build $(XSCHEM_HOME)/.xschem
+	$(XSCHEM) -o build -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* into $@"; exit 1; }
+
+build/thermo_ctrl.vvp: rtl/thermo_ctrl.sv benches/thermo_ctrl_cosim.sv
+	@mkdir -p build
+	iverilog -g2012 -Wall -o $@ -s thermo_ctrl_cosim $^
+
+build/synth/thermo_ctrl.json: rtl/thermo_ctrl.sv rtl/synth.tcl
+	@mkdir -p build/synth
+	LIBERTY=$(LIBERTY_TT) yosys -q -c rtl/synth.tcl
+
+build/thermo_ctrl_cells.spice: build/synth/thermo_ctrl.json scripts/cells_netlist.py
+	$(PYTHON) scripts/cells_netlist.py $< --top thermo_ctrl --subckt thermo_ctrl_cells -o $@
+
+conversion: netlists
+	$(SIGNOFF) sim signoff/fosse_thermo.toml conversion --corner tt
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@for config in $(CONFIGS); do echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config || exit 1; done
+
+test: pytest signoff
+
+clean:
+	rm -rf build

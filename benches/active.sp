@@ -1,0 +1,30 @@
+* fosse-thermo active supply current: the front end and the synthesised controller as kit cells
+.include $ROOT/spice/thermo_afe.spice
+.include $ROOT/build/thermo_ctrl_cells.spice
+.include $ROOT/benches/include/afe_pins.spice
+Vafe vdd_afe 0 pwl(0 0 1u {vdd})
+Vctrl vdd_ctrl 0 pwl(0 0 1u {vdd})
+Vclk clk_src 0 pulse(0 {vdd} 25n 2n 2n 48n 100n)
+Rclk clk_src clk 1k
+Ven en_src 0 pwl(0 0 5u 0 5.002u {vdd})
+Ren en_src en 1k
+Rrange range 0 1k
+
+xafe vdd_afe 0 en_a vth osc tg0 tg1 tg2 tg3 tg4 tg5 tg6 to0 to1 to2 to3 to4 to5 thermo_afe
+xctrl vdd_ctrl 0 clk en range osc count0 count1 count2 count3 count4 count5 count6 count7 count8 count9
++ count10 count11 count12 count13 done en_a thermo_ctrl_cells
+
+.control
+set num_threads=1
+save i(Vafe) i(Vctrl) v(en_a) v(osc)
+tran 10n 60u
+meas tran afe avg i(Vafe) from=40u to=60u
+meas tran ctrl avg i(Vctrl) from=40u to=60u
+let afe_ua = -afe * 1e6
+let controller_ua = -ctrl * 1e6
+let idd_ua = afe_ua + controller_ua
+echo "afe_ua = $&afe_ua"
+echo "controller_ua = $&controller_ua"
+echo "idd_ua = $&idd_ua"
+.endc
+.end

@@ -1,0 +1,42 @@
+* whole-circuit conversion testbench, shared by the fast and fine decks
+.include $ROOT/spice/thermo_afe.spice
+.include $ROOT/spice/fosse_thermo.spice
+
+* supply ramps while en is held low
+Vdd vdd_src 0 pwl(0 0 10u {vdd})
+Rdd vdd_src vdd 1
+Vss vss 0 0
+
+* pins: 0/vdd sources, 2 ns edges behind 1 kOhm
+Vclk clk_src 0 pulse(0 {vdd} 25n 2n 2n 48n 100n)
+Rclk clk_src clk 1k
+Ven en_src 0 pwl(0 0 {t_en} 0 {t_en+2n} {vdd})
+Ren en_src en 1k
+Vrange range_src 0 {range_code*vdd}
+Rrange range_src range 1k
+Vth vth_src 0 0.5
+Rth vth_src vth 10k
+Vtrim trim_hi 0 {vdd}
+Rtg6 trim_hi tg6 1k
+Rto5 trim_hi to5 1k
+Rtg0 tg0 0 1k
+Rtg1 tg1 0 1k
+Rtg2 tg2 0 1k
+Rtg3 tg3 0 1k
+Rtg4 tg4 0 1k
+Rtg5 tg5 0 1k
+Rto0 to0 0 1k
+Rto1 to1 0 1k
+Rto2 to2 0 1k
+Rto3 to3 0 1k
+Rto4 to4 0 1k
+
+xdut vdd vss en clk vth range tg0 tg1 tg2 tg3 tg4 tg5 tg6 to0 to1 to2 to3 to4 to5
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 done fosse_thermo
+
+.meas tran t_done when v(done)='vdd/2' rise=1
+.meas tran t_eight trig v(xdut.osc) val='vdd/2' rise=100 targ v(xdut.osc) val='vdd/2' rise=108
+
+.meas tran expected param='window_us * 1e-6 * 8 / t_eight'
+.meas tran half_vdd param='vdd / 2'
+.meas tran window param='window_us'

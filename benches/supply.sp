@@ -1,0 +1,34 @@
+* fosse-thermo supply shift: the front end at 1.6 V and at 1.95 V side by side, eight periods each
+.include $ROOT/spice/thermo_afe.spice
+.include $ROOT/benches/include/afe_pins.spice
+* the die temperature as a node, to turn the frequency shift into degrees
+Btemp temp_c 0 V=temper
+Vlow vdd_low 0 pwl(0 0 1u 1.6)
+Vhigh vdd_high 0 pwl(0 0 1u 1.95)
+Ren_low vdd_low en_low 1k
+Ren_high vdd_high en_high 1k
+xlow vdd_low 0 en_low vth osc_low tg0 tg1 tg2 tg3 tg4 tg5 tg6 to0 to1 to2 to3 to4 to5 thermo_afe
+xhigh vdd_high 0 en_high vth osc_high tg0 tg1 tg2 tg3 tg4 tg5 tg6 to0 to1 to2 to3 to4 to5 thermo_afe
+xload_low osc_low 0 0 vdd_low vdd_low load_low sky130_fd_sc_hd__buf_1
+xload_high osc_high 0 0 vdd_high vdd_high load_high sky130_fd_sc_hd__buf_1
+
+.control
+set num_threads=1
+save v(temp_c) v(osc_low) v(osc_high) v(xlow.iosc) v(xhigh.iosc) v(vth)
+tran 10n 40u
+meas tran eight_low trig v(osc_low) val=0.8 rise=4 targ v(osc_low) val=0.8 rise=12
+meas tran eight_high trig v(osc_high) val=0.975 rise=4 targ v(osc_high) val=0.975 rise=12
+meas tran ramp_low trig v(xlow.iosc) val=0.05 rise=6 targ v(xlow.iosc) val=0.45 rise=6
+meas tran ramp_high trig v(xhigh.iosc) val=0.05 rise=6 targ v(xhigh.iosc) val=0.45 rise=6
+let f_low = 8 / eight_low
+let f_high = 8 / eight_high
+meas tran die_c find v(temp_c) at=1u
+* f is proportional to T - T0, with T0 = -122.5 C at mid codes
+let shift_degc = abs(f_high / f_low - 1) * (die_c + 122.5)
+let td_ns_1v6 = (eight_low / 8 - ramp_low / 0.8) * 1e9
+let td_ns_1v95 = (eight_high / 8 - ramp_high / 0.8) * 1e9
+echo "shift_degc = $&shift_degc"
+echo "td_ns_1v6 = $&td_ns_1v6"
+echo "td_ns_1v95 = $&td_ns_1v95"
+.endc
+.end

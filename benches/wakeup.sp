@@ -1,0 +1,18 @@
+* fosse-thermo wake-up: en_a steps high with the supply already up, output held at 0.25 V
+.include $ROOT/benches/include/held_output.spice
+.param t_en=10u
+Vdd vdd 0 {vdd}
+Ven en_src 0 pwl(0 0 {t_en} 0 {t_en+2n} {vdd})
+Ren en_src en_a 1k
+
+.control
+set num_threads=1
+save i(Vout)
+tran 10n 60u
+meas tran i_final avg i(Vout) from=55u to=60u
+let error = abs(i(Vout) / i_final - 1)
+meas tran t_settle when error=0.01 cross=last
+let settle_us = (t_settle - 10e-6) * 1e6
+echo "settle_us = $&settle_us"
+.endc
+.end
