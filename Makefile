@@ -17,10 +17,11 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 
 
 .PHONY: all netlists conversion test pytest signoff clean
 .DELETE_ON_ERROR:
+.PRECIOUS: xschem/%.sch
 
 all: netlists conversion
 
-netlists: $(NETLISTS) build/thermo_ctrl.vvp build/thermo_ctrl_cells.spice
+netlists: $(NETLISTS) build/offset_ref_open.spice build/thermo_ctrl.vvp build/thermo_ctrl_cells.spice
 
 xschem/%.sch: spice/leaf/%.spice xschem/typeout.py
 	$(PYTHON) xschem/typeout.py $< -o $@
@@ -29,6 +30,9 @@ build/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build $(XSCHEM_HOME)/.xschem
 	$(XSCHEM) -o build -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* into $@"; exit 1; }
+
+build/offset_ref_open.spice: build/offset_ref.spice scripts/break_loop.py
+	$(PYTHON) scripts/break_loop.py $< --subckt offset_ref --device XIN_FB --net fb --pin fb_gate -o $@
 
 build/thermo_ctrl.vvp: rtl/thermo_ctrl.sv benches/thermo_ctrl_cosim.sv
 	@mkdir -p build

@@ -1,28 +1,44 @@
 * fosse-thermo start-up on 1 us and 1 ms supply ramps, en_a tied to the supply
-* Two copies of the circuit run side by side, one on each ramp.
-.subckt ramped vdd iptat_probe tg0 tg1 tg2 tg3 tg4 tg5 tg6 to0 to1 to2 to3 to4 to5 vth
-xcore vdd 0 vdd iptat_core ibias_ref ibias_osc thermo_core
-Viptat iptat_core iptat_probe 0
-xref vdd 0 vdd vth ibias_ref ioff offset_ref
-xsub vdd 0 vdd iptat_probe ioff tg0 tg1 tg2 tg3 tg4 tg5 tg6 to0 to1 to2 to3 to4 to5 iosc trim_subtractor
+* Two copies of the circuit run side by side, one on each ramp, each with its trim pins on its own supply.
+.subckt ramped vdd
+Vtrim_hi trim_hi vdd 0
+Rtg6 trim_hi tg6 1k
+Rto5 trim_hi to5 1k
+Rtg0 tg0 0 1k
+Rtg1 tg1 0 1k
+Rtg2 tg2 0 1k
+Rtg3 tg3 0 1k
+Rtg4 tg4 0 1k
+Rtg5 tg5 0 1k
+Rto0 to0 0 1k
+Rto1 to1 0 1k
+Rto2 to2 0 1k
+Rto3 to3 0 1k
+Rto4 to4 0 1k
+Vth vth_src 0 0.5
+Rth vth_src vth 10k
+Ren vdd en_a 1k
+xcore vdd 0 en_a iptat_core ibias_ref ibias_osc thermo_core
+Viptat iptat_core iptat 0
+xref vdd 0 en_a vth ibias_ref ioff offset_ref
+xsub vdd 0 en_a iptat ioff tg0 tg1 tg2 tg3 tg4 tg5 tg6 to0 to1 to2 to3 to4 to5 iosc trim_subtractor
 Vout iosc 0 0.25
 xbias_osc ibias_osc ibias_osc vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
 .ends ramped
-.include $ROOT/benches/include/afe_pins.spice
 
 Vfast vdd_fast 0 pwl(0 0 1u {vdd})
 Vslow vdd_slow 0 pwl(0 0 1m {vdd})
-xfast vdd_fast ip_fast tg0 tg1 tg2 tg3 tg4 tg5 tg6 to0 to1 to2 to3 to4 to5 vth ramped
-xslow vdd_slow ip_slow tg0 tg1 tg2 tg3 tg4 tg5 tg6 to0 to1 to2 to3 to4 to5 vth ramped
+xfast vdd_fast ramped
+xslow vdd_slow ramped
 
 .control
 set num_threads=1
-save i(xfast.Viptat) i(xslow.Viptat)
+save i(v.xfast.viptat) i(v.xslow.viptat)
 tran 100n 1.1m
-meas tran fast_20us find i(xfast.Viptat) at=21u
-meas tran fast_end avg i(xfast.Viptat) from=1.09m to=1.1m
-meas tran slow_20us find i(xslow.Viptat) at=1.02m
-meas tran slow_end avg i(xslow.Viptat) from=1.09m to=1.1m
+meas tran fast_20us find i(v.xfast.viptat) at=21u
+meas tran fast_end avg i(v.xfast.viptat) from=1.09m to=1.1m
+meas tran slow_20us find i(v.xslow.viptat) at=1.02m
+meas tran slow_end avg i(v.xslow.viptat) from=1.09m to=1.1m
 let ok_1us = (fast_20us gt 50e-9) * (abs(fast_20us / fast_end - 1) lt 0.01)
 let ok_1ms = (slow_20us gt 50e-9) * (abs(slow_20us / slow_end - 1) lt 0.01)
 let iptat_1us_na = fast_20us * 1e9

@@ -115,9 +115,12 @@ def place(words, comment, number, x, y):
             missing = [k for k in keys if k not in params]
             if missing:
                 raise LeafError(f"line {number}: {instance} lacks {' '.join(missing)}")
+            # The symbol always writes nrd and nrs, so a device list without them gets the models' own
+            # default of 0.14 / W typed in.
+            default_nr = f"{0.14 / float(params['w']):.6g}"
             attributes = (f"name={name} L={params['l']} W={params['w']} nf={params['nf']} "
                           f"ad={params['ad']} as={params['as']} pd={params['pd']} ps={params['ps']} "
-                          f"nrd={params.get('nrd', 0)} nrs={params.get('nrs', 0)} sa=0 sb=0 sd=0 "
+                          f"nrd={params.get('nrd', default_nr)} nrs={params.get('nrs', default_nr)} sa=0 sb=0 sd=0 "
                           f"mult=1 model={short} spiceprefix=X")
             labels = list(zip(["D", "G", "S", "B"], nodes))
         elif short == "res_high_po":

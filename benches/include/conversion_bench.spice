@@ -33,10 +33,3 @@ Rto4 to4 0 1k
 
 xdut vdd vss en clk vth range tg0 tg1 tg2 tg3 tg4 tg5 tg6 to0 to1 to2 to3 to4 to5
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 done fosse_thermo
-
-.meas tran t_done when v(done)='vdd/2' rise=1
-.meas tran t_eight trig v(xdut.osc) val='vdd/2' rise=100 targ v(xdut.osc) val='vdd/2' rise=108
-
-.meas tran expected param='window_us * 1e-6 * 8 / t_eight'
-.meas tran half_vdd param='vdd / 2'
-.meas tran window param='window_us'

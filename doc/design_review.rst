@@ -1,0 +1,113 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, and the review's findings were fixed in the plan.
+A second review of the plan added three cases. Each line below gives the failing case, its severity, what the
+design does about it and the test or run that covers it. "Not built yet" means the test or run is planned but
+does not exist in the project today, and the item stands in ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The R·C corners scale the frequency by 0.77 (ss_cold) and 1.30 (ff_hot). With the gain trim ahead of
+       the subtraction, the offset trim would have to follow it and cannot, leaving ±4.5 to ±5.4 C.
+     - serious
+     - The gain trim (7 bits, 0.70 to 1.40) acts after the subtraction. The offset trim keeps ±20 C of T0.
+     - ``tests/test_trim.py`` (scaled by 0.77 and 1.34 trims within 0.7 C, 0.60 is refused). The trim bench
+       (``trim_error``) at every corner.
+   * - 2
+     - res_high_po bends the subtracted current as (T − T0)/R(T): δ of about 6 % and 2.8 C of bow. No kit
+       resistor pair cancels it.
+     - serious
+     - A PTAT² current I_CC = I_PTAT²/I_X, about 0.36 I_PTAT at 27 C, is added at the subtraction node.
+     - ``tests/test_delta.py`` known answers. The sweep bench (``nonlinearity``) at every corner, which also
+       prints δ of the core's I_PTAT alone. The note ``doc/notes/curvature.rst``.
+   * - 3
+     - A model with slope and offset only cannot agree with transistors that bow from curvature and dead time.
+     - serious
+     - The model takes slope, offset, curvature, leg steps, t_d and wake-up from block runs.
+     - ``model_agreement``: not built yet.
+   * - 4
+     - With en high while vdd ramps, the state register comes up at random and can land in DONE.
+     - serious
+     - en must be low while vdd ramps. It resets the controller asynchronously and is released through two
+       flops.
+     - The reset test in Icarus (``logic_reset``). The conversion benches ramp vdd with en low.
+   * - 5
+     - A dead core or a stuck comparator gives count 0, which reads -122 C, a cold die.
+     - moderate
+     - Fewer than two oscillator periods in the last 128 wake-up cycles make the count read 16383 (hot).
+     - The controller testbench (``logic_bench``): oscillator stuck low, stuck high, starting late.
+   * - 6
+     - A pfet_01v8 input pair at ss and -40 C leaves the OTA and comparator tails 10 to 50 mV of headroom at
+       1.6 V, so the OTA offset moves with supply.
+     - moderate
+     - pfet_01v8_lvt input pairs with the well at the source. Tails keep 150 mV beyond V_DSsat.
+     - The supply bench prints the OTA offset at both supplies (``supply_shift``).
+   * - 7
+     - Only the core had a power-down switch. The oscillator's kit cells leak 47 to 88 nA at ff and 125 C.
+     - serious
+     - Kit cells in relax_osc sit behind a long-L pfet_01v8_hvt header with their outputs clamped low.
+     - The powerdown bench at ff_hot with one supply per block (``powerdown_current``).
+   * - 8
+     - At ff_hot 2 ns of dead-time change is a 1 C shift. Kit-cell delays change 25 to 30 % with supply.
+     - moderate
+     - t_d under 10 ns and its supply change under 1 ns. The one-shot is a current-starved delay.
+     - The supply bench prints t_d at 1.6 and 1.95 V (``supply_shift``).
+   * - 9
+     - The error budget left out tc2 and understated dead time, lattice and quantisation: 2.5 C in all.
+     - serious
+     - With the PTAT² correction and t_d under 10 ns the budget is ±1.7 C.
+     - ``trim_error`` at every corner. ``model_error``: not built yet.
+   * - 10
+     - The plan's CPU estimate came to 245 CPU-min, over the 30-minute aim on 8 cores.
+     - serious
+     - A budget of 150 CPU-min. The fast conversion is timed first and conversion_fine starts first.
+     - The CPU time per bench of the last whole CI run, in the README's results.
+   * - 11
+     - 1.5 % of I_PTAT spread needs very large gates, whose capacitance threatens the 10 us wake-up.
+     - moderate
+     - The pair runs at u ≈ 1 to 1.5, so its mismatch enters as σ(ΔV_T)/ΔV. The start-up cell boosts the core
+       during wake-up.
+     - The mismatch bench (``untrimmed_spread``) and the wakeup bench at ss_cold, on the same sizing.
+       Again after extraction: not built yet.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Case
+     - What the design does
+     - Test or run
+   * - 1
+     - Trim codes chosen from mid-code readings with nominal leg weights carry the legs' mismatch into the
+       error, up to 1.8 C at three sigma at 125 C.
+     - ``scripts/trim.py`` takes the counts read with each trim bit flipped at the first trim temperature and
+       uses the measured leg weights.
+     - ``tests/test_trim.py::test_measured_legs_take_out_leg_mismatch``. The trim bench reads the legs
+       (``--legs``). A trim check with fixed mismatch seeds is not built yet.
+   * - 2
+     - An edge-fired capacitor reset has a dead state: a capacitor charged above vth by leakage during a long
+       power-down gives no edge at the next enable, and the count reads 16383.
+     - The reset switch is held on while the comparator output is high, the one-shot only extends it, and the
+       capacitor is held at 0 V while en_a is low.
+     - A block run of relax_osc enabled from a capacitor charged to vdd, and with vth settling after en_a.
+   * - 3
+     - With a pair offset that opposes ΔV, the core has a second, high-current state past the peak of the
+       reference, which a start-up cell that senses only the all-off state does not see.
+     - The start-up cell senses I_REF and injects into the R_b branch until I_REF is established.
+     - Block runs of start-up and wake-up with three-sigma pair offset of both signs.
