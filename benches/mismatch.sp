@@ -1,4 +1,6 @@
 * fosse-thermo untrimmed I_PTAT at 27 C, one mismatch sample
+* gear integration: trapezoidal rings on the ammeters of ideal sources
+.option method=gear
 .include $ROOT/benches/include/held_output.spice
 Vdd vdd 0 pwl(0 0 1u {vdd})
 Ven en_src 0 pwl(0 0 1u {vdd})

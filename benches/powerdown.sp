@@ -1,4 +1,6 @@
 * fosse-thermo power-down: en_a low, one supply source per block
+* gear integration: trapezoidal rings on the ammeters of ideal sources
+.option method=gear
 .include $ROOT/benches/include/afe_pins.spice
 Vdd vdd 0 {vdd}
 Vcore vdd_core 0 {vdd}

@@ -1,4 +1,6 @@
 * fosse-thermo wake-up: en_a steps high with the supply already up, output held at 0.25 V
+* gear integration: trapezoidal rings on the ammeters of ideal sources
+.option method=gear
 .include $ROOT/benches/include/held_output.spice
 .param t_en=10u
 Vdd vdd 0 {vdd}

@@ -19,9 +19,9 @@ XLOAD_D load load vss vss sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 p
 * load mirror, long L
 XLOAD_O ota_out load vss vss sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
 * dominant pole
-XCOMP ota_out vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mult=1 m=1
+XCOMP ota_out vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mult=1 m=1
 * Follower body is tied to its source, in its own deep-nwell p-well, so its gate stays inside the OTA output range at 125 C.
-XFOLLOW follow ota_out fb fb sky130_fd_pr__nfet_01v8_lvt L=0.5 W=400 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18 mult=1 m=1
+XFOLLOW follow ota_out fb fb sky130_fd_pr__nfet_01v8_lvt L=0.5 W=200 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38 mult=1 m=1
 * R_off, same body as the core R_b
 XROFF_A fb roff_mid vss sky130_fd_pr__res_high_po w=0.35 l=880 mult=1 m=1
 * R_off, same body as the core R_b

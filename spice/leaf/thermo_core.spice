@@ -1,55 +1,57 @@
-* thermo_core: subthreshold PTAT core with peaking reference, start-up and power-down
+* thermo_core: subthreshold PTAT core with peaking reference, start-up and power-down (typed out by a script, gen9.py)
 .subckt thermo_core vdd vss en_a iptat ibias_ref ibias_osc
 * enable inverter
 XEnP en_b en_a vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 * enable inverter
 XEnN en_b en_a vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+* supply switch, cuts the lvt mirror leakage in power-down
+XHdr vddi en_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1
 
 * narrow long diode sets the cascode gates about 150 mV beyond the mirror gates
-XVcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+XVcp vcp vcp vddi vddi sky130_fd_pr__pfet_01v8_lvt L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 * cascode bias sink, a copy of I_REF kept off the slow peaking node
 XVcpN vcp rb_bot vss vss sky130_fd_pr__nfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=1 m=1
 
 * reference mirror input, I_REF from the peaking output
-XRefInM0 refin_mid ref_p vdd vdd sky130_fd_pr__pfet_01v8 L=10 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
+XRefInM0 refin_mid ref_p vddi vddi sky130_fd_pr__pfet_01v8_lvt L=10 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
 * cascode
-XRefInC0 ref_p vcp refin_mid vdd sky130_fd_pr__pfet_01v8 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
+XRefInC0 ref_p vcp refin_mid vddi sky130_fd_pr__pfet_01v8_lvt L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
 * repeated unit
-XRefInM1 refin_mid ref_p vdd vdd sky130_fd_pr__pfet_01v8 L=10 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
+XRefInM1 refin_mid ref_p vddi vddi sky130_fd_pr__pfet_01v8_lvt L=10 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
 * cascode
-XRefInC1 ref_p vcp refin_mid vdd sky130_fd_pr__pfet_01v8 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
+XRefInC1 ref_p vcp refin_mid vddi sky130_fd_pr__pfet_01v8_lvt L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
 * I_REF into R_b, matched to the output leg
-XRefRbM0 refrb_mid ref_p vdd vdd sky130_fd_pr__pfet_01v8 L=10 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
+XRefRbM0 refrb_mid ref_p vddi vddi sky130_fd_pr__pfet_01v8_lvt L=10 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
 * cascode
-XRefRbC0 rb_top vcp refrb_mid vdd sky130_fd_pr__pfet_01v8 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
+XRefRbC0 rb_top vcp refrb_mid vddi sky130_fd_pr__pfet_01v8_lvt L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
 * repeated unit
-XRefRbM1 refrb_mid ref_p vdd vdd sky130_fd_pr__pfet_01v8 L=10 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
+XRefRbM1 refrb_mid ref_p vddi vddi sky130_fd_pr__pfet_01v8_lvt L=10 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
 * cascode
-XRefRbC1 rb_top vcp refrb_mid vdd sky130_fd_pr__pfet_01v8 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
+XRefRbC1 rb_top vcp refrb_mid vddi sky130_fd_pr__pfet_01v8_lvt L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
 * iptat leg, 2.5 I_REF, matched to the R_b leg
-XOutM0 out_mid ref_p vdd vdd sky130_fd_pr__pfet_01v8 L=10 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
+XOutM0 out_mid ref_p vddi vddi sky130_fd_pr__pfet_01v8_lvt L=10 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
 * cascode
-XOutC0 iptat vcp out_mid vdd sky130_fd_pr__pfet_01v8 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
+XOutC0 iptat vcp out_mid vddi sky130_fd_pr__pfet_01v8_lvt L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
 * repeated unit
-XOutM1 out_mid ref_p vdd vdd sky130_fd_pr__pfet_01v8 L=10 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
+XOutM1 out_mid ref_p vddi vddi sky130_fd_pr__pfet_01v8_lvt L=10 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
 * cascode
-XOutC1 iptat vcp out_mid vdd sky130_fd_pr__pfet_01v8 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
+XOutC1 iptat vcp out_mid vddi sky130_fd_pr__pfet_01v8_lvt L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
 * repeated unit
-XOutM2 out_mid ref_p vdd vdd sky130_fd_pr__pfet_01v8 L=10 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
+XOutM2 out_mid ref_p vddi vddi sky130_fd_pr__pfet_01v8_lvt L=10 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
 * cascode
-XOutC2 iptat vcp out_mid vdd sky130_fd_pr__pfet_01v8 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
+XOutC2 iptat vcp out_mid vddi sky130_fd_pr__pfet_01v8_lvt L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
 * repeated unit
-XOutM3 out_mid ref_p vdd vdd sky130_fd_pr__pfet_01v8 L=10 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
+XOutM3 out_mid ref_p vddi vddi sky130_fd_pr__pfet_01v8_lvt L=10 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
 * cascode
-XOutC3 iptat vcp out_mid vdd sky130_fd_pr__pfet_01v8 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
+XOutC3 iptat vcp out_mid vddi sky130_fd_pr__pfet_01v8_lvt L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
 * repeated unit
-XOutM4 out_mid ref_p vdd vdd sky130_fd_pr__pfet_01v8 L=10 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
+XOutM4 out_mid ref_p vddi vddi sky130_fd_pr__pfet_01v8_lvt L=10 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
 * cascode
-XOutC4 iptat vcp out_mid vdd sky130_fd_pr__pfet_01v8 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
+XOutC4 iptat vcp out_mid vddi sky130_fd_pr__pfet_01v8_lvt L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
 * I_REF fraction into M5
-XRefTlM0 reftl_mid ref_p vdd vdd sky130_fd_pr__pfet_01v8 L=10 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
+XRefTlM0 reftl_mid ref_p vddi vddi sky130_fd_pr__pfet_01v8_lvt L=10 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
 * cascode
-XRefTlC0 tl_g5 vcp reftl_mid vdd sky130_fd_pr__pfet_01v8 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
+XRefTlC0 tl_g5 vcp reftl_mid vddi sky130_fd_pr__pfet_01v8_lvt L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
 
 * R_b sets dV between D1 and D2
 XRb rb_top rb_bot vss sky130_fd_pr__res_high_po w=0.7 l=526 mult=1 m=1
@@ -67,105 +69,115 @@ XIbRef ibias_ref rb_bot vss vss sky130_fd_pr__nfet_01v8 L=4 W=54 nf=1 ad=15.66 a
 XIbOsc ibias_osc rb_bot vss vss sky130_fd_pr__nfet_01v8 L=4 W=54 nf=1 ad=15.66 as=15.66 pd=108.58 ps=108.58 mult=1 m=1
 
 * I_D1 mirror input
-XD1InM0 d1in_mid d1_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1
+XD1InM0 d1in_mid d1_p vddi vddi sky130_fd_pr__pfet_01v8_lvt L=8 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1
 * cascode
-XD1InC0 d1_p vcp d1in_mid vdd sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1
+XD1InC0 d1_p vcp d1in_mid vddi sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1
 * I_D1 into M1
-XD1TlM0 d1tl_mid d1_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1
+XD1TlM0 d1tl_mid d1_p vddi vddi sky130_fd_pr__pfet_01v8_lvt L=8 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1
 * cascode
-XD1TlC0 tl_g1 vcp d1tl_mid vdd sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1
+XD1TlC0 tl_g1 vcp d1tl_mid vddi sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1
 * I_D1 into the adder
-XD1SumM0 d1sum_mid d1_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1
+XD1SumM0 d1sum_mid d1_p vddi vddi sky130_fd_pr__pfet_01v8_lvt L=8 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1
 * cascode
-XD1SumC0 tl_n2 vcp d1sum_mid vdd sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1
+XD1SumC0 tl_n2 vcp d1sum_mid vddi sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1
 * I_D2 mirror input
-XD2InM0 d2in_mid d2_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1
+XD2InM0 d2in_mid d2_p vddi vddi sky130_fd_pr__pfet_01v8_lvt L=8 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1
 * cascode
-XD2InC0 d2_p vcp d2in_mid vdd sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1
+XD2InC0 d2_p vcp d2in_mid vddi sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1
 * I_D2 into M3
-XD2TlM0 d2tl_mid d2_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1
+XD2TlM0 d2tl_mid d2_p vddi vddi sky130_fd_pr__pfet_01v8_lvt L=8 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1
 * cascode
-XD2TlC0 tl_g3 vcp d2tl_mid vdd sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1
+XD2TlC0 tl_g3 vcp d2tl_mid vddi sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1
 * I_D2 into the adder
-XD2SumM0 d2sum_mid d2_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1
+XD2SumM0 d2sum_mid d2_p vddi vddi sky130_fd_pr__pfet_01v8_lvt L=8 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1
 * cascode
-XD2SumC0 tl_n2 vcp d2sum_mid vdd sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1
+XD2SumC0 tl_n2 vcp d2sum_mid vddi sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1
 * I_D2 into the subtractor
-XD2DifM0 d2dif_mid d2_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1
+XD2DifM0 d2dif_mid d2_p vddi vddi sky130_fd_pr__pfet_01v8_lvt L=8 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1
 * cascode
-XD2DifC0 tl_n4 vcp d2dif_mid vdd sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1
+XD2DifC0 tl_n4 vcp d2dif_mid vddi sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1
 
 * translinear loop
-XM1 tl_g1 tl_g1 tl_s61 vss sky130_fd_pr__nfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=1 m=1
+XM1 tl_g1 tl_g1 tl_s61 vss sky130_fd_pr__nfet_01v8_lvt L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=1 m=1
 * translinear loop, matched to M1
-XM2 tl_n2 tl_g1 tl_s23 vss sky130_fd_pr__nfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=1 m=1
+XM2 tl_n2 tl_g1 tl_s23 vss sky130_fd_pr__nfet_01v8_lvt L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=1 m=1
 * translinear loop, matched to M1
-XM3 tl_g3 tl_g3 tl_s23 vss sky130_fd_pr__nfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=1 m=1
+XM3 tl_g3 tl_g3 tl_s23 vss sky130_fd_pr__nfet_01v8_lvt L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=1 m=1
 * translinear loop, matched to M1
-XM4 tl_n4 tl_g3 tl_s45 vss sky130_fd_pr__nfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=1 m=1
+XM4 tl_n4 tl_g3 tl_s45 vss sky130_fd_pr__nfet_01v8_lvt L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=1 m=1
 * translinear loop, matched to M1
-XM5 tl_g5 tl_g5 tl_s45 vss sky130_fd_pr__nfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=1 m=1
+XM5 tl_g5 tl_g5 tl_s45 vss sky130_fd_pr__nfet_01v8_lvt L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=1 m=1
 * translinear loop, matched to M1
-XM6 out_p tl_g5 tl_s61 vss sky130_fd_pr__nfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=1 m=1
+XM6 out_p tl_g5 tl_s61 vss sky130_fd_pr__nfet_01v8_lvt L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=1 m=1
 * narrow tail lifts the M2 drain for headroom
-XM2o tl_s23 tl_n2 vss vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
+XM2o tl_s23 tl_n2 vss vss sky130_fd_pr__nfet_01v8_lvt L=4 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=1 m=1
 * narrow tail lifts the M4 drain for headroom
-XM4o tl_s45 tl_n4 vss vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
+XM4o tl_s45 tl_n4 vss vss sky130_fd_pr__nfet_01v8_lvt L=4 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=1 m=1
 * tail diode sets the loop source level
-XM6o tl_s61 tl_s61 vss vss sky130_fd_pr__nfet_01v8 L=2 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=1 m=1
+XM6o tl_s61 tl_s61 vss vss sky130_fd_pr__nfet_01v8_lvt L=4 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=1 m=1
 * tail loop compensation, the tail acts as a diode at high frequency
 XCc2 tl_n2 tl_s23 sky130_fd_pr__cap_mim_m3_1 w=16 l=16 mult=1 m=1
 * tail loop compensation
 XCc4 tl_n4 tl_s45 sky130_fd_pr__cap_mim_m3_1 w=16 l=16 mult=1 m=1
 
 * loop output mirror input, I_PTAT of the translinear loop
-XLoopInM0 loopin_mid out_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1
+XLoopInM0 loopin_mid out_p vddi vddi sky130_fd_pr__pfet_01v8_lvt L=8 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1
 * cascode
-XLoopInC0 out_p vcp loopin_mid vdd sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1
+XLoopInC0 out_p vcp loopin_mid vddi sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1
 * peaking reference input leg, wide enough to put the loop on top of the peak
-XPkM0 pk_mid out_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 mult=1 m=1
+XPkM0 pk_mid out_p vddi vddi sky130_fd_pr__pfet_01v8_lvt L=8 W=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 mult=1 m=1
 * cascode
-XPkC0 peak_a vcp pk_mid vdd sky130_fd_pr__pfet_01v8 L=2 W=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 mult=1 m=1
+XPkC0 peak_a vcp pk_mid vddi sky130_fd_pr__pfet_01v8_lvt L=1 W=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 mult=1 m=1
 * repeated unit
-XPkM1 pk_mid out_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 mult=1 m=1
+XPkM1 pk_mid out_p vddi vddi sky130_fd_pr__pfet_01v8_lvt L=8 W=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 mult=1 m=1
 * cascode
-XPkC1 peak_a vcp pk_mid vdd sky130_fd_pr__pfet_01v8 L=2 W=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 mult=1 m=1
+XPkC1 peak_a vcp pk_mid vddi sky130_fd_pr__pfet_01v8_lvt L=1 W=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 mult=1 m=1
 * repeated unit
-XPkM2 pk_mid out_p vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 mult=1 m=1
+XPkM2 pk_mid out_p vddi vddi sky130_fd_pr__pfet_01v8_lvt L=8 W=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 mult=1 m=1
 * cascode
-XPkC2 peak_a vcp pk_mid vdd sky130_fd_pr__pfet_01v8 L=2 W=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 mult=1 m=1
+XPkC2 peak_a vcp pk_mid vddi sky130_fd_pr__pfet_01v8_lvt L=1 W=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 mult=1 m=1
 
 * R_p is the same kind as R_b so the loop equations hold no temperature
 XRp peak_a peak_b vss sky130_fd_pr__res_high_po w=0.7 l=806 mult=1 m=1
 * peaking input device
 XMp1 peak_b peak_a vss vss sky130_fd_pr__nfet_01v8 L=10 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=1 m=1
 * peaking output, five units of Mp1 with R_p put the loop on the peak
-XMp2_0 ref_p peak_b vss vss sky130_fd_pr__nfet_01v8 L=10 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=1 m=1
+XMp2_0 mp2_d peak_b vss vss sky130_fd_pr__nfet_01v8 L=10 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=1 m=1
 * repeated unit
-XMp2_1 ref_p peak_b vss vss sky130_fd_pr__nfet_01v8 L=10 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=1 m=1
+XMp2_1 mp2_d peak_b vss vss sky130_fd_pr__nfet_01v8 L=10 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=1 m=1
 * repeated unit
-XMp2_2 ref_p peak_b vss vss sky130_fd_pr__nfet_01v8 L=10 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=1 m=1
+XMp2_2 mp2_d peak_b vss vss sky130_fd_pr__nfet_01v8 L=10 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=1 m=1
 * repeated unit
-XMp2_3 ref_p peak_b vss vss sky130_fd_pr__nfet_01v8 L=10 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=1 m=1
+XMp2_3 mp2_d peak_b vss vss sky130_fd_pr__nfet_01v8 L=10 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=1 m=1
 * repeated unit
-XMp2_4 ref_p peak_b vss vss sky130_fd_pr__nfet_01v8 L=10 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=1 m=1
+XMp2_4 mp2_d peak_b vss vss sky130_fd_pr__nfet_01v8 L=10 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=1 m=1
+* cascode keeps the peaking output drain off vdd
+XMpC0 ref_p vcn mp2_d vss sky130_fd_pr__nfet_01v8 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=1 m=1
+* cascode bias current, a fraction of I_REF
+XVcnM0 vcn_mid ref_p vddi vddi sky130_fd_pr__pfet_01v8_lvt L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+* cascode
+XVcnC0 vcn vcp vcn_mid vddi sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+* narrow long diode sets the peaking cascode gate
+XVcn vcn vcn vcn_low vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+* wide diode lifts the cascode gate by its own V_GS
+XVcnLow vcn_low vcn_low vss vss sky130_fd_pr__nfet_01v8_lvt L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
 
 * senses I_REF, a copy of the peaking output
 XSuDn sense peak_b sense_mid vss sky130_fd_pr__nfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=1 m=1
 * second stack device cuts the hot leakage that would beat the ramp coupling
 XSuDn2 sense_mid peak_b vss vss sky130_fd_pr__nfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=1 m=1
 * preset high in power-down so wake-up starts with a boost
-XSuPre sense en_a vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XSuPre sense en_a vddi vddi sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 * keeps sense high while vdd ramps
-XSuCap vdd sense sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mult=1 m=1
+XSuCap vddi sense sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mult=1 m=1
 * pull-up, a copy of the loop output, wins when u and so I_REF are too small
-XSuUp sense out_p vdd vdd sky130_fd_pr__pfet_01v8 L=16 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XSuUp sense out_p vddi vddi sky130_fd_pr__pfet_01v8_lvt L=16 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 * sense buffer
-XSuInvP start_n sense vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
+XSuInvP start_n sense vddi vddi sky130_fd_pr__pfet_01v8 L=1 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
 * sense buffer
 XSuInvN start_n sense vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
 * sense buffer
-XSuBufP start start_n vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
+XSuBufP start start_n vddi vddi sky130_fd_pr__pfet_01v8 L=1 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
 * sense buffer
 XSuBufN start start_n vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
 * pulls the cascode bias down during the boost, its own bias is slow to fall from vdd
@@ -173,67 +185,69 @@ XSuCas vcp start cas_en vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29
 * off in power-down
 XSuCasEn cas_en en_a vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 * threshold while injecting, so the sense latches once I_REF passes it
-XSuHold0 suhold_1 start_n vdd vdd sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XSuHold0 suhold_1 start_n vddi vddi sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 * repeated stack unit
-XSuHold1 suhold_2 start_n suhold_1 vdd sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XSuHold1 suhold_2 start_n suhold_1 vddi sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 * repeated stack unit
-XSuHold2 suhold_3 start_n suhold_2 vdd sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XSuHold2 suhold_3 start_n suhold_2 vddi sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 * repeated stack unit
-XSuHold3 suhold_4 start_n suhold_3 vdd sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XSuHold3 suhold_4 start_n suhold_3 vddi sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 * repeated stack unit
-XSuHold4 suhold_5 start_n suhold_4 vdd sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XSuHold4 suhold_5 start_n suhold_4 vddi sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 * repeated stack unit
-XSuHold5 suhold_6 start_n suhold_5 vdd sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XSuHold5 suhold_6 start_n suhold_5 vddi sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 * repeated stack unit
-XSuHold6 suhold_7 start_n suhold_6 vdd sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XSuHold6 suhold_7 start_n suhold_6 vddi sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 * repeated stack unit
-XSuHold7 suhold_8 start_n suhold_7 vdd sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XSuHold7 suhold_8 start_n suhold_7 vddi sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 * repeated stack unit
-XSuHold8 suhold_9 start_n suhold_8 vdd sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XSuHold8 suhold_9 start_n suhold_8 vddi sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 * repeated stack unit
-XSuHold9 suhold_10 start_n suhold_9 vdd sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XSuHold9 suhold_10 start_n suhold_9 vddi sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 * repeated stack unit
-XSuHold10 suhold_11 start_n suhold_10 vdd sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XSuHold10 suhold_11 start_n suhold_10 vddi sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 * repeated stack unit
-XSuHold11 suhold_12 start_n suhold_11 vdd sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XSuHold11 suhold_12 start_n suhold_11 vddi sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 * repeated stack unit
-XSuHold12 suhold_13 start_n suhold_12 vdd sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XSuHold12 suhold_13 start_n suhold_12 vddi sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 * repeated stack unit
-XSuHold13 suhold_14 start_n suhold_13 vdd sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XSuHold13 suhold_14 start_n suhold_13 vddi sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 * repeated stack unit
-XSuHold14 suhold_15 start_n suhold_14 vdd sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XSuHold14 suhold_15 start_n suhold_14 vddi sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 * repeated stack unit
-XSuHold15 sense start_n suhold_15 vdd sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XSuHold15 sense start_n suhold_15 vddi sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 * off in power-down
-XSuClrEn clr_top en_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XSuClrEn clr_top en_b vddi vddi sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 * injects into R_b so u clears the pair offset and the high-current state collapses
-XSuClr0 suclr_1 start_n clr_top vdd sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XSuClr0 suclr_1 start_n clr_top vddi sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 * repeated stack unit
-XSuClr1 suclr_2 start_n suclr_1 vdd sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XSuClr1 suclr_2 start_n suclr_1 vddi sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 * repeated stack unit
-XSuClr2 suclr_3 start_n suclr_2 vdd sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XSuClr2 suclr_3 start_n suclr_2 vddi sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 * repeated stack unit
-XSuClr3 suclr_4 start_n suclr_3 vdd sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XSuClr3 suclr_4 start_n suclr_3 vddi sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 * repeated stack unit
-XSuClr4 suclr_5 start_n suclr_4 vdd sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XSuClr4 suclr_5 start_n suclr_4 vddi sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 * repeated stack unit
-XSuClr5 suclr_6 start_n suclr_5 vdd sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XSuClr5 suclr_6 start_n suclr_5 vddi sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 * repeated stack unit
-XSuClr6 suclr_7 start_n suclr_6 vdd sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XSuClr6 suclr_7 start_n suclr_6 vddi sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 * repeated stack unit
-XSuClr7 suclr_8 start_n suclr_7 vdd sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XSuClr7 suclr_8 start_n suclr_7 vddi sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 * repeated stack unit
-XSuClr8 suclr_9 start_n suclr_8 vdd sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XSuClr8 suclr_9 start_n suclr_8 vddi sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 * repeated stack unit
-XSuClr9 suclr_10 start_n suclr_9 vdd sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XSuClr9 suclr_10 start_n suclr_9 vddi sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 * repeated stack unit
-XSuClr10 suclr_11 start_n suclr_10 vdd sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XSuClr10 suclr_11 start_n suclr_10 vddi sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 * repeated stack unit
-XSuClr11 rb_top start_n suclr_11 vdd sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XSuClr11 rb_top start_n suclr_11 vddi sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 * injector off in power-down
-XSuEn inj_top en_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XSuEn inj_top en_b vddi vddi sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+* lifts the peaking cascode gate while starting, its bias comes from I_REF
+XSuVcn vcn start_n inj_top vddi sky130_fd_pr__pfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 * injector charges the peaking output gates until I_REF is established
-XSuInj peak_b start_n inj_top vdd sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XSuInj peak_b start_n inj_top vddi sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 * power-down clamp to vss
 XPd_rb_bot rb_bot en_b vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
 * power-down clamp to vss
@@ -248,16 +262,18 @@ XPd_tl_n2 tl_n2 en_b vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 a
 XPd_tl_n4 tl_n4 en_b vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
 * power-down clamp to vss
 XPd_peak_a peak_a en_b vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
-* power-down clamp to vdd
-XPd_ref_p ref_p en_a vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
-* power-down clamp to vdd
-XPd_d1_p d1_p en_a vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
-* power-down clamp to vdd
-XPd_d2_p d2_p en_a vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
-* power-down clamp to vdd
-XPd_out_p out_p en_a vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
-* power-down clamp to vdd
-XPd_vcp vcp en_a vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+* power-down clamp to vss
+XPd_vcn vcn en_b vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+* power-down clamp to the switched supply
+XPd_ref_p ref_p en_a vddi vddi sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+* power-down clamp to the switched supply
+XPd_d1_p d1_p en_a vddi vddi sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+* power-down clamp to the switched supply
+XPd_d2_p d2_p en_a vddi vddi sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+* power-down clamp to the switched supply
+XPd_out_p out_p en_a vddi vddi sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+* power-down clamp to the switched supply
+XPd_vcp vcp en_a vddi vddi sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
 
 * wire load estimate
 Cw_ref_p ref_p vss 2f
@@ -285,4 +301,6 @@ Cw_peak_a peak_a vss 2f
 Cw_peak_b peak_b vss 2f
 * wire load estimate
 Cw_sense sense vss 2f
+* wire load estimate
+Cw_vddi vddi vss 2f
 .ends
