@@ -1,21 +1,28 @@
 * fosse-thermo resolution: eight oscillator periods at every 5 C from -40 to 125 C
 .include $ROOT/benches/include/afe_running.spice
-.param points=34
 
 .control
 set num_threads=1
 save v(osc)
 let temps = vector(34) * 5 - 40
 let freqs = vector(34)
+let half = @Vdd[dc] / 2
+let late_starts = 0
+* The first run gets 3 us a period. Each later run gets thirteen periods of the one before, which is slower.
+* The first two periods are left out. A first edge later than two periods means that the operating point
+* missed the running state and the core had to start, which late_starts counts.
+let window = 40u
 let k = 0
 while k < 34
+  reset
   let t = temps[k]
   option temp = $&t
-  tran 10n 40u
-  meas tran half find v(vdd) at=39u
-  let threshold = half / 2
-  meas tran eight trig v(osc) val=$&threshold rise=4 targ v(osc) val=$&threshold rise=12
+  tran 10n $&window
+  meas tran first when v(osc)=$&half rise=1
+  meas tran eight trig v(osc) val=$&half rise=3 targ v(osc) val=$&half rise=11
   let freqs[k] = 8 / eight
+  let late_starts = late_starts + (first gt eight / 4)
+  let window = 13 * eight / 8 + 1u
   let k = k + 1
 end
 let counts_fast = freqs * 409.6e-6
@@ -30,5 +37,6 @@ echo "res_fast_degc = $&res_fast_degc"
 echo "res_fine_degc = $&res_fine_degc"
 echo "f_cold_mhz = $&f_cold_mhz"
 echo "f_hot_mhz = $&f_hot_mhz"
+echo "late_starts = $&late_starts"
 .endc
 .end

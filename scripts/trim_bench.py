@@ -40,15 +40,17 @@ def frequency_mhz(work, label, temp_c, gain_code, offset_code):
 .include {ROOT}/spice/thermo_afe.spice
 .temp {temp_c}
 {pins(gain_code, offset_code)}
-Vdd vdd 0 pwl(0 0 1u {{vdd}})
+.option klu trtol=1
+.ic v(xafe.iosc)=0
+Vdd vdd 0 {{vdd}}
 Ren vdd en_a 1k
 xafe vdd 0 en_a vth osc tg0 tg1 tg2 tg3 tg4 tg5 tg6 to0 to1 to2 to3 to4 to5 thermo_afe
 xload osc 0 0 vdd vdd osc_load sky130_fd_sc_hd__buf_1
 .control
 set num_threads=1
 save v(osc)
-tran 10n 40u
-meas tran eight trig v(osc) val={{vdd/2}} rise=4 targ v(osc) val={{vdd/2}} rise=12
+tran 10n 30u
+meas tran eight trig v(osc) val={{vdd/2}} rise=3 targ v(osc) val={{vdd/2}} rise=11
 echo "eight_periods = $&eight"
 .endc
 .end

@@ -65,11 +65,11 @@ C {lab_pin.sym} 820 260 0 0 {name=l_XLOAD_O_1 lab=load}
 C {lab_pin.sym} 860 290 0 1 {name=l_XLOAD_O_2 lab=vss}
 C {lab_pin.sym} 860 260 0 1 {name=l_XLOAD_O_3 lab=vss}
 T {load mirror, long L} 890 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 260 0 0 {name=COMP W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 260 0 0 {name=COMP W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1260 230 0 0 {name=l_XCOMP_0 lab=ota_out}
 C {lab_pin.sym} 1260 290 0 0 {name=l_XCOMP_1 lab=vss}
 T {dominant pole} 1310 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 260 0 0 {name=FOLLOW L=0.5 W=400 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18 nrd=0.00035 nrs=0.00035 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 260 0 0 {name=FOLLOW L=0.5 W=200 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38 nrd=0.0007 nrs=0.0007 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1700 230 0 1 {name=l_XFOLLOW_0 lab=follow}
 C {lab_pin.sym} 1660 260 0 0 {name=l_XFOLLOW_1 lab=ota_out}
 C {lab_pin.sym} 1700 290 0 1 {name=l_XFOLLOW_2 lab=fb}

@@ -1,4 +1,4 @@
-* thermo_core: subthreshold PTAT core with peaking reference, start-up and power-down (typed out by a script, gen9.py)
+* thermo_core: subthreshold PTAT core with peaking reference, start-up and power-down (typed out by a script, gen11.py)
 .subckt thermo_core vdd vss en_a iptat ibias_ref ibias_osc
 * enable inverter
 XEnP en_b en_a vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
@@ -15,52 +15,52 @@ XVcpN vcp rb_bot vss vss sky130_fd_pr__nfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 p
 * reference mirror input, I_REF from the peaking output
 XRefInM0 refin_mid ref_p vddi vddi sky130_fd_pr__pfet_01v8_lvt L=10 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
 * cascode
-XRefInC0 ref_p vcp refin_mid vddi sky130_fd_pr__pfet_01v8_lvt L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
+XRefInC0 ref_p vcp refin_mid vddi sky130_fd_pr__pfet_01v8_lvt L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
 * repeated unit
 XRefInM1 refin_mid ref_p vddi vddi sky130_fd_pr__pfet_01v8_lvt L=10 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
 * cascode
-XRefInC1 ref_p vcp refin_mid vddi sky130_fd_pr__pfet_01v8_lvt L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
+XRefInC1 ref_p vcp refin_mid vddi sky130_fd_pr__pfet_01v8_lvt L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
 * I_REF into R_b, matched to the output leg
 XRefRbM0 refrb_mid ref_p vddi vddi sky130_fd_pr__pfet_01v8_lvt L=10 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
 * cascode
-XRefRbC0 rb_top vcp refrb_mid vddi sky130_fd_pr__pfet_01v8_lvt L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
+XRefRbC0 rb_top vcp refrb_mid vddi sky130_fd_pr__pfet_01v8_lvt L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
 * repeated unit
 XRefRbM1 refrb_mid ref_p vddi vddi sky130_fd_pr__pfet_01v8_lvt L=10 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
 * cascode
-XRefRbC1 rb_top vcp refrb_mid vddi sky130_fd_pr__pfet_01v8_lvt L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
+XRefRbC1 rb_top vcp refrb_mid vddi sky130_fd_pr__pfet_01v8_lvt L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
 * iptat leg, 2.5 I_REF, matched to the R_b leg
 XOutM0 out_mid ref_p vddi vddi sky130_fd_pr__pfet_01v8_lvt L=10 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
 * cascode
-XOutC0 iptat vcp out_mid vddi sky130_fd_pr__pfet_01v8_lvt L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
+XOutC0 iptat vcp out_mid vddi sky130_fd_pr__pfet_01v8_lvt L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
 * repeated unit
 XOutM1 out_mid ref_p vddi vddi sky130_fd_pr__pfet_01v8_lvt L=10 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
 * cascode
-XOutC1 iptat vcp out_mid vddi sky130_fd_pr__pfet_01v8_lvt L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
+XOutC1 iptat vcp out_mid vddi sky130_fd_pr__pfet_01v8_lvt L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
 * repeated unit
 XOutM2 out_mid ref_p vddi vddi sky130_fd_pr__pfet_01v8_lvt L=10 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
 * cascode
-XOutC2 iptat vcp out_mid vddi sky130_fd_pr__pfet_01v8_lvt L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
+XOutC2 iptat vcp out_mid vddi sky130_fd_pr__pfet_01v8_lvt L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
 * repeated unit
 XOutM3 out_mid ref_p vddi vddi sky130_fd_pr__pfet_01v8_lvt L=10 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
 * cascode
-XOutC3 iptat vcp out_mid vddi sky130_fd_pr__pfet_01v8_lvt L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
+XOutC3 iptat vcp out_mid vddi sky130_fd_pr__pfet_01v8_lvt L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
 * repeated unit
 XOutM4 out_mid ref_p vddi vddi sky130_fd_pr__pfet_01v8_lvt L=10 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
 * cascode
-XOutC4 iptat vcp out_mid vddi sky130_fd_pr__pfet_01v8_lvt L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
+XOutC4 iptat vcp out_mid vddi sky130_fd_pr__pfet_01v8_lvt L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
 * I_REF fraction into M5
 XRefTlM0 reftl_mid ref_p vddi vddi sky130_fd_pr__pfet_01v8_lvt L=10 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
 * cascode
-XRefTlC0 tl_g5 vcp reftl_mid vddi sky130_fd_pr__pfet_01v8_lvt L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
+XRefTlC0 tl_g5 vcp reftl_mid vddi sky130_fd_pr__pfet_01v8_lvt L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
 
 * R_b sets dV between D1 and D2
 XRb rb_top rb_bot vss sky130_fd_pr__res_high_po w=0.7 l=526 mult=1 m=1
 * diode under R_b
 XMb rb_bot rb_bot vss vss sky130_fd_pr__nfet_01v8 L=4 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 mult=1 m=1
 * pair device D1
-XD1 d1_p rb_bot vss vss sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1
+XD1 d1_c rb_bot vss vss sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1
 * pair device D2
-XD2 d2_p rb_top vss vss sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1
+XD2 d2_c rb_top vss vss sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1
 * sinks 0.8 I_D1 so the subtractor stays positive under pair offset
 XD1Sub tl_n4 rb_bot vss vss sky130_fd_pr__nfet_01v8 L=4 W=6.4 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38 mult=1 m=1
 * ibias_ref sink
@@ -108,7 +108,7 @@ XM4 tl_n4 tl_g3 tl_s45 vss sky130_fd_pr__nfet_01v8_lvt L=4 W=16 nf=1 ad=4.64 as=
 * translinear loop, matched to M1
 XM5 tl_g5 tl_g5 tl_s45 vss sky130_fd_pr__nfet_01v8_lvt L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=1 m=1
 * translinear loop, matched to M1
-XM6 out_p tl_g5 tl_s61 vss sky130_fd_pr__nfet_01v8_lvt L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=1 m=1
+XM6 m6_d tl_g5 tl_s61 vss sky130_fd_pr__nfet_01v8_lvt L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=1 m=1
 * narrow tail lifts the M2 drain for headroom
 XM2o tl_s23 tl_n2 vss vss sky130_fd_pr__nfet_01v8_lvt L=4 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=1 m=1
 * narrow tail lifts the M4 drain for headroom
@@ -119,6 +119,13 @@ XM6o tl_s61 tl_s61 vss vss sky130_fd_pr__nfet_01v8_lvt L=4 W=20 nf=1 ad=5.8 as=5
 XCc2 tl_n2 tl_s23 sky130_fd_pr__cap_mim_m3_1 w=16 l=16 mult=1 m=1
 * tail loop compensation
 XCc4 tl_n4 tl_s45 sky130_fd_pr__cap_mim_m3_1 w=16 l=16 mult=1 m=1
+
+* cascode keeps the loop output off vdd
+XM6c out_p vcn m6_d vss sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1
+* cascode keeps the pair drains off vdd
+XD1c d1_p vcn d1_c vss sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1
+* cascode keeps the pair drains off vdd
+XD2c d2_p vcn d2_c vss sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1
 
 * loop output mirror input, I_PTAT of the translinear loop
 XLoopInM0 loopin_mid out_p vddi vddi sky130_fd_pr__pfet_01v8_lvt L=8 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1
@@ -156,7 +163,7 @@ XMpC0 ref_p vcn mp2_d vss sky130_fd_pr__nfet_01v8 L=1 W=20 nf=1 ad=5.8 as=5.8 pd
 * cascode bias current, a fraction of I_REF
 XVcnM0 vcn_mid ref_p vddi vddi sky130_fd_pr__pfet_01v8_lvt L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
 * cascode
-XVcnC0 vcn vcp vcn_mid vddi sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+XVcnC0 vcn vcp vcn_mid vddi sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
 * narrow long diode sets the peaking cascode gate
 XVcn vcn vcn vcn_low vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 * wide diode lifts the cascode gate by its own V_GS
