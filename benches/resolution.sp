@@ -7,10 +7,12 @@ save v(osc)
 let temps = vector(34) * 5 - 40
 let freqs = vector(34)
 let half = @Vdd[dc] / 2
-let late_starts = 0
-* The first run gets 3 us a period. Each later run gets thirteen periods of the one before, which is slower.
-* The first two periods are left out. A first edge later than two periods means that the operating point
-* missed the running state and the core had to start, which late_starts counts.
+let lates = vector(34) * 0
+* The first run gets 40 us. Each later run gets thirteen periods of the one before, which is slower. The
+* first two periods are left out. A first edge later than two periods means that the operating point missed
+* the running state and the core had to start, which late_starts counts. A run with no eight periods in its
+* window is repeated with 70 us allowed for start-up. Results are kept in vectors made before the first run,
+* because a plain let inside the loop lands in that run's own plot.
 let window = 40u
 let k = 0
 while k < 34
@@ -18,10 +20,18 @@ while k < 34
   let t = temps[k]
   option temp = $&t
   tran 10n $&window
+  let eight = 0
+  let first = 0
   meas tran first when v(osc)=$&half rise=1
   meas tran eight trig v(osc) val=$&half rise=3 targ v(osc) val=$&half rise=11
+  let lates[k] = first gt eight / 4
+  if eight = 0
+    let lates[k] = 1
+    tran 10n 100u
+    let eight = 0
+    meas tran eight trig v(osc) val=$&half td=70u rise=3 targ v(osc) val=$&half td=70u rise=11
+  end
   let freqs[k] = 8 / eight
-  let late_starts = late_starts + (first gt eight / 4)
   let window = 13 * eight / 8 + 1u
   let k = k + 1
 end
@@ -37,6 +47,7 @@ echo "res_fast_degc = $&res_fast_degc"
 echo "res_fine_degc = $&res_fine_degc"
 echo "f_cold_mhz = $&f_cold_mhz"
 echo "f_hot_mhz = $&f_hot_mhz"
+let late_starts = mean(lates) * 34
 echo "late_starts = $&late_starts"
 .endc
 .end

@@ -31,7 +31,19 @@ def pins(gain_code, offset_code):
 
 
 def frequency_mhz(work, label, temp_c, gain_code, offset_code):
-    """Eight oscillator periods of the front end, as in the resolution bench."""
+    """Eight oscillator periods of the front end, as in the resolution bench.
+
+    A run whose operating point missed the running state is repeated with a start-up allowance, and its
+    eight periods are taken after 70 us.
+    """
+    try:
+        return run_periods(work, label, temp_c, gain_code, offset_code, 30e-6, 0.0)
+    except BenchError:
+        return run_periods(work, f"{label}_long", temp_c, gain_code, offset_code, 100e-6, 70e-6)
+
+
+def run_periods(work, label, temp_c, gain_code, offset_code, stop, delay):
+    half = float(os.environ["SIGNOFF_VDD"]) / 2
     deck = work / f"{label}.sp"
     deck.write_text(f"""* trim bench run {label}
 .include {os.environ['SIGNOFF_HEADER']}
@@ -49,8 +61,8 @@ xload osc 0 0 vdd vdd osc_load sky130_fd_sc_hd__buf_1
 .control
 set num_threads=1
 save v(osc)
-tran 10n 30u
-meas tran eight trig v(osc) val={{vdd/2}} rise=3 targ v(osc) val={{vdd/2}} rise=11
+tran 10n {stop}
+meas tran eight trig v(osc) val={half} td={delay} rise=3 targ v(osc) val={half} td={delay} rise=11
 echo "eight_periods = $&eight"
 .endc
 .end

@@ -1,0 +1,51 @@
+Design failures of relax_osc
+============================
+
+Each was met in block runs of the oscillator on an ideal charge current, at the corner named.
+
+Slow comparator
+   The first cut had t_d of 26 ns, because each comparator stage had a gain of about 13 on a 1 uA tail. The
+   tail is now 3.75 uA with smaller loads, and the second stage is sized to trip a few millivolts early so that
+   it cancels part of its own delay.
+
+Input pair in triode at ff_hot
+   The lvt input pair (V_SG of 0.05 to 0.2 V there) went into triode against a 0.47 V NMOS mirror, and the
+   oscillator misfired. The mirror loads are now nfet_01v8_lvt and the pair has L = 0.5 um.
+
+Drooping gated rail
+   A W = 4, L = 1 header let the kit cells' rail droop by 170 mV. The header is now W = 20, L = 0.5 with a
+   14 × 14 um MIM decoupling capacitor, and the droop is 30 to 40 mV.
+
+Charge injection of the reset switch
+   Without a dummy, the switch left the ramp 1.5 to 2 mV below 0 V and added 4 to 8 ns to t_d. A half-size
+   dummy driven one inverter later cancels it. A slower turn-off and a quarter-size dummy did not.
+
+Power-down leakage of the pulse-set device
+   The power-down current was 212 nA at ff_hot, because the pulse-set PMOS (L = 0.15) leaks 0.2 uA at
+   V_GS = 0. It now has L = 0.25 and its source on the gated rail.
+
+Pulse node without regeneration
+   At ff_hot the set and keeper currents of the pulse node balanced, and the node sat at mid level with
+   pulses from 0.06 to 2.8 ns. The keeper now switches on through pulse_n, so the node latches.
+
+ibias pin too low at ss_cold
+   A pfet_01v8 bias diode needs 1.13 V of V_SG there, which put the ibias pin at 0.47 V, below what the core's
+   output leg needs. The diode and its mirror legs are now pfet_01v8_lvt, on their own rail behind a
+   pfet_01v8_hvt switch, because the lvt legs leaked 73 nA in power-down on the main rail.
+
+Supply shift of the dead time at ff_hot
+   The second-stage device's drain followed vdd, and t_d moved by 2 to 4 ns from 1.6 to 1.95 V at low
+   currents. A cascode on a fixed bias brought the shift to 0.07 to 0.58 ns.
+
+Extra pulses after enable
+   The comparator output floated low in power-down, which gave a burst of 2 to 4 extra pulses at enable. It is
+   now held high, with a switch in its load that opens in power-down. One extra pulse remains at ff_hot when the
+   capacitor starts charged.
+
+Timer current gated between pulses
+   Gating the timer current off between pulses was tried to save 0.5 uA. It gave pulses of 6 to 30 ns, or
+   0.6 ns longer ones, so the timer runs continuously.
+
+Open items
+   At ss_cold and 0.75 uA t_d is 11.7 ns, over the 10 ns budget. At ff_hot with the core's PTAT bias of
+   0.33 uA the osc pulse is 2.6 ns, under the 3 ns wanted, so the timer needs temperature compensation.

@@ -1,0 +1,51 @@
+Design failures of offset_ref and trim_subtractor
+=================================================
+
+Each was met in block runs with stand-in currents for the core unless it says otherwise.
+
+Mirror ratios wrong at small sizes
+   The models gave inconsistent currents below W = 8 um or nf = 8, and refused nf near 1000. Mirrors use 1 um
+   fingers, and large devices are split into copies of at most 200 fingers.
+
+Geometries with no valid model
+   nfet 0.42/20 and pfet 0.42/20 at ss, nfet 0.5 um fingers at L = 0.5, lvt at L = 30, a mirror of
+   W/nf = 0.5 and a 4-finger nfet at L = 0.25 either had no model or stopped the simulator on a BSIM4 parameter.
+   We keep 1 um fingers at L of 0.5 um or more and check every leaf with an operating point at each corner.
+
+Negative DIBL bin
+   4-finger nfets at L = 0.5 fall in a bin with negative DIBL parameters. Trim bit 2 came out 40 % short and
+   the gain trim was not monotonic. Each 4-finger leg is now two 2-finger instances.
+
+Low-voltage cascodes collapsed at 125 C
+   At ff and 125 C the subthreshold legs run at V_GS of about 0.13 V, too little for a low-voltage cascode's
+   input, and δ was 5.9 %. The cascodes on ioff, the subtraction node and iptat are now stacked. The PMOS mirrors
+   stay low-voltage cascodes.
+
+Leakage of I_PTAT at 125 C
+   About 0.8 % of I_PTAT leaked away at 125 C, because the junction areas of multi-finger devices were
+   overstated. They now follow the kit's multi-finger formulas.
+
+OTA pair near triode at 125 C
+   The follower's gate sat too high and the loop gain was 24 dB at ff. The follower's body is tied to its
+   source, which needs an isolated p-well in the layout, and the pair is 1/8 as wide.
+
+Headroom of the PTAT-leg cascodes at ss_cold
+   They had 40 mV. The translinear PMOS is at L = 1 and twice as wide, and the iptat mirror family at L = 0.5.
+
+Standard pfet headroom at ss_cold
+   A pfet_01v8 needs V_SG of about 1.06 V there. Those devices are lvt, behind a high-Vt header for power-down,
+   with their wells on vdd, because lvt wells on the switched rail let drains forward-bias and iosc sank 15 nA.
+
+Supply sensitivity
+   DIBL in L = 0.18 legs moved I_OSC by 0.39 % from 1.6 to 1.95 V. At L = 0.5 it moves 0.14 %.
+
+Slow wake-up and surge
+   I_OSC took 27.6 us to settle at ss_cold, and with the real oscillator it surged to 20 times its final value.
+   I_CC = I_PTAT² / I_X divides by a copy of I_OFF, and I_OFF came up last: the OTA slewed across its
+   compensation and the follower gate (about 3 us), then I_OFF charged about 17 pF of mirror gates (8 us more).
+   The mirrors now use a quarter of the fingers (two-finger trim units), the follower is half as wide, the
+   offset cascodes are lvt, the cascode bias is pulled down twice as hard, and a timed boost on the translinear
+   cell's input ends one PMOS threshold below vdd so that it cannot lead I_X. A clamp holds the output mirror
+   gate at vdd in power-down. With an ideal core I_OSC now settles in 7.75 us at ss_cold, 6.3 us at tt and
+   4.8 us at ff_hot. The smaller trim legs have 2.8 times the step mismatch, which the measured leg weights of
+   the trim procedure take out.
