@@ -7,6 +7,9 @@ Ren en_src en_a 1k
 .control
 set num_threads=1
 set wr_singlescale
+* A few points need more than the default 100 iterations to converge. Tighter tolerances were tried and
+* let some points of this self-biased circuit jump to another solution.
+.option itl2=400
 dc temp -40 125 5
 let iosc_ua = i(Vout) * 1e6
 let iptat_ua = i(Viptat) * 1e6

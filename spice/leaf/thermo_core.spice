@@ -1,4 +1,4 @@
-* thermo_core: subthreshold PTAT core with peaking reference, start-up and power-down (typed out by a script, gen11.py)
+* thermo_core: subthreshold PTAT core with peaking reference, start-up and power-down (typed out by spice/leaf/generators/thermo_core_gen.py with thermo_core.json)
 .subckt thermo_core vdd vss en_a iptat ibias_ref ibias_osc
 * enable inverter
 XEnP en_b en_a vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1

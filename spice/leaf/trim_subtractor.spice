@@ -1,4 +1,4 @@
-* trim subtractor, I_OSC = G (I_PTAT + I_CC - O I_OFF)
+* trim subtractor, I_OSC = G (I_PTAT + I_CC - O I_OFF) (typed out by spice/leaf/generators/offset_subtractor_gen.py with offset_subtractor.json)
 .subckt trim_subtractor vdd vss en_a iptat ioff tg0 tg1 tg2 tg3 tg4 tg5 tg6 to0 to1 to2 to3 to4 to5 iosc
 * enable complement
 XEN_P en_b en_a vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
@@ -32,8 +32,8 @@ XOFF_D_C ioff ioff off_gate vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=51 nf=51 ad=
 XOFF_X_M off_x_b off_gate vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=61 nf=61 ad=8.99 as=8.99 pd=79.98 ps=79.98 mult=1 m=1
 XOFF_X_C loop_fb ioff off_x_b vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=15 nf=15 ad=2.32 as=2.32 pd=20.64 ps=20.64 mult=1 m=1
 * fixed offset leg
-XOFF_F_M off_f_b off_gate vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=174 nf=174 ad=25.23 as=25.52 pd=224.46 ps=227.04 mult=1 m=1
-XOFF_F_C diff ioff off_f_b vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=44 nf=44 ad=6.38 as=6.67 pd=56.76 ps=59.34 mult=1 m=1
+XOFF_F_M off_f_b off_gate vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=167 nf=167 ad=24.36 as=24.36 pd=216.72 ps=216.72 mult=1 m=1
+XOFF_F_C diff ioff off_f_b vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=42 nf=42 ad=6.09 as=6.38 pd=54.18 ps=56.76 mult=1 m=1
 * offset trim legs, binary
 XOFF_0_M off_0_b off_gate vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 XOFF_0_S off_0_s to0 off_0_b vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
@@ -63,7 +63,7 @@ XLOOP_B loop_fb loop_a loop_x vdd sky130_fd_pr__pfet_01v8 L=1 W=128 nf=128 ad=18
 * translinear loop
 XLOOP_C loop_b loop_b loop_x vdd sky130_fd_pr__pfet_01v8 L=1 W=160 nf=160 ad=23.2 as=23.49 pd=206.4 ps=208.98 mult=1 m=1
 * translinear loop output, I_CC
-XLOOP_D loop_d_mid loop_b vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=34.5 nf=34 ad=5.0025 as=5.2968 pd=44.36 ps=46.9694 mult=1 m=1
+XLOOP_D loop_d_mid loop_b vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=14 nf=14 ad=2.03 as=2.32 pd=18.06 ps=20.64 mult=1 m=1
 * I_CC cascode
 XLOOP_DC diff bias_cp loop_d_mid vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9 mult=1 m=1
 * The common source node is held by this device, whose gate is driven from LOOP_B drain, so LOOP_B carries exactly I_X.
@@ -81,8 +81,8 @@ XPUSH_C diff bias_cp push_mid vdd sky130_fd_pr__pfet_01v8 L=1 W=32 nf=32 ad=4.64
 XDIFF_D_M diff_gate diff_gate vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=150 nf=150 ad=21.75 as=22.04 pd=193.5 ps=196.08 mult=1 m=1
 XDIFF_D_C diff diff diff_gate vss sky130_fd_pr__nfet_01v8 L=0.5 W=38 nf=38 ad=5.51 as=5.8 pd=49.02 ps=51.6 mult=1 m=1
 * fixed gain leg
-XGAIN_F_M gain_f_b diff_gate vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=124 nf=124 ad=17.98 as=18.27 pd=159.96 ps=162.54 mult=1 m=1
-XGAIN_F_C gain diff gain_f_b vss sky130_fd_pr__nfet_01v8 L=0.5 W=31 nf=31 ad=4.64 as=4.64 pd=41.28 ps=41.28 mult=1 m=1
+XGAIN_F_M gain_f_b diff_gate vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=170 nf=170 ad=24.65 as=24.94 pd=219.3 ps=221.88 mult=1 m=1
+XGAIN_F_C gain diff gain_f_b vss sky130_fd_pr__nfet_01v8 L=0.5 W=42 nf=42 ad=6.09 as=6.38 pd=54.18 ps=56.76 mult=1 m=1
 * gain trim legs, binary
 XGAIN_0_M gain_0_b diff_gate vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 XGAIN_0_S gain_0_s tg0 gain_0_b vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
