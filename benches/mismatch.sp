@@ -1,17 +1,17 @@
 * fosse-thermo untrimmed I_PTAT at 27 C, one mismatch sample
-* gear integration: trapezoidal rings on the ammeters of ideal sources
-.option method=gear
+* The core is taken at its DC operating point, which lands in the running state as the temperature sweep
+* does. A transient from a supply ramp would need the core's full wake-up (tens of microseconds) for each of the
+* samples. A sample that lands in the zero state reads near 0 uA and shows in the spread.
 .include $ROOT/benches/include/held_output.spice
-Vdd vdd 0 pwl(0 0 1u {vdd})
-Ven en_src 0 pwl(0 0 1u {vdd})
+.option itl1=400
+Vdd vdd 0 {vdd}
+Ven en_src 0 {vdd}
 Ren en_src en_a 1k
 
 .control
 set num_threads=1
-save i(Viptat)
-tran 20n 30u
-meas tran iptat avg i(Viptat) from=25u to=30u
-let iptat_ua = iptat * 1e6
+op
+let iptat_ua = i(Viptat) * 1e6
 echo "iptat_ua = $&iptat_ua"
 .endc
 .end

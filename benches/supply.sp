@@ -18,7 +18,7 @@ xload_high osc_high 0 0 vdd_high vdd_high load_high sky130_fd_sc_hd__buf_1
 .control
 set num_threads=1
 save v(xlow.xref.fb) v(xhigh.xref.fb) v(temp_c) v(osc_low) v(osc_high) v(xlow.iosc) v(xhigh.iosc) v(vth)
-tran 10n 30u
+tran 10n 45u
 meas tran eight_low trig v(osc_low) val=0.8 rise=3 targ v(osc_low) val=0.8 rise=11
 meas tran eight_high trig v(osc_high) val=0.975 rise=3 targ v(osc_high) val=0.975 rise=11
 meas tran ramp_low trig v(xlow.iosc) val=0.05 rise=6 targ v(xlow.iosc) val=0.45 rise=6
@@ -26,9 +26,9 @@ meas tran ramp_high trig v(xhigh.iosc) val=0.05 rise=6 targ v(xhigh.iosc) val=0.
 let f_low = 8 / eight_low
 let f_high = 8 / eight_high
 meas tran die_c find v(temp_c) at=1u
-meas tran fb_low avg v(xlow.xref.fb) from=20u to=30u
-meas tran fb_high avg v(xhigh.xref.fb) from=20u to=30u
-meas tran vth_avg avg v(vth) from=20u to=30u
+meas tran fb_low avg v(xlow.xref.fb) from=30u to=45u
+meas tran fb_high avg v(xhigh.xref.fb) from=30u to=45u
+meas tran vth_avg avg v(vth) from=30u to=45u
 * f is proportional to T - T0, with T0 = -122.5 C at mid codes
 let shift_degc = abs(f_high / f_low - 1) * (die_c + 122.5)
 let td_ns_1v6 = (eight_low / 8 - ramp_low / 0.8) * 1e9

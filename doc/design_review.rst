@@ -103,11 +103,19 @@ Cases of the second review
    * - 2
      - An edge-fired capacitor reset has a dead state: a capacitor charged above vth by leakage during a long
        power-down gives no edge at the next enable, and the count reads 16383.
-     - The reset switch is held on while the comparator output is high, the one-shot only extends it, and the
-       capacitor is held at 0 V while en_a is low.
-     - A block run of relax_osc enabled from a capacitor charged to vdd, and with vth settling after en_a.
+     - The reset is a latch that the comparator sets and holds while its output is high, and a timer clears it
+       only after the comparator has fallen, so the reset is the comparator's output or the one-shot. The
+       capacitor is clamped to 0 V while en_a is low.
+     - Block runs of relax_osc at tt, ss_cold and ff_hot: enabled from a capacitor charged to vdd, with en_a
+       already high, and with vth held at 0 V for 2 us after enable. Each oscillated normally from the first
+       pulse. This run is not in the sign-off configuration yet and stands in ``signoff/pending``.
    * - 3
      - With a pair offset that opposes ΔV, the core has a second, high-current state past the peak of the
        reference, which a start-up cell that senses only the all-off state does not see.
-     - The start-up cell senses I_REF and injects into the R_b branch until I_REF is established.
-     - Block runs of start-up and wake-up with three-sigma pair offset of both signs.
+     - The start-up cell senses a copy of I_REF and injects until I_REF is established. The difference branch
+       sinks 0.8 I_D1, so its current stays positive under any pair offset, and a weak stack into the R_b branch
+       clears the high-current state while the sense sees no I_REF.
+     - Block runs of the core with ±3 sigma pair offset (D2 widened or narrowed by the equivalent current
+       ratio): the 1 ms ramp starts at tt, ss_cold and ff_hot. Wake-up with offset took as long as without
+       (``doc/notes/core_wakeup.rst``). These runs are not in the sign-off configuration yet and stand in
+       ``signoff/pending``.
