@@ -1,15 +1,17 @@
 * fosse-thermo stability: the offset reference loop opened at the OTA's feedback gate
 * A 1 GH inductor closes the loop at DC, so the operating point is the real one, and a 1 F capacitor drives
-* the opened gate at AC. The loop gain is T = -v(fb) / v(fb_gate).
+* the opened gate at AC. The loop gain is T = -v(fb) / v(fb_gate). The core's bias currents come from
+* ideal sources at their typical values, because a DC operating point of the self-biased core can land in
+* another state at ff_hot. The subtractor stays as the offset reference's load.
 .include $ROOT/build/offset_ref_open.spice
 .include $ROOT/benches/include/afe_pins.spice
 Vdd vdd 0 {vdd}
 Ren vdd en_a 1k
-xcore vdd 0 en_a iptat ibias_ref ibias_osc thermo_core
+Ibias_ref ibias_ref 0 0.25u
+Iptat vdd iptat 0.5u
 xref vdd 0 en_a vth ibias_ref ioff fb fb_gate offset_ref_open
 xsub vdd 0 en_a iptat ioff tg0 tg1 tg2 tg3 tg4 tg5 tg6 to0 to1 to2 to3 to4 to5 iosc trim_subtractor
 Vout iosc 0 0.25
-xbias_osc ibias_osc ibias_osc vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
 Lbreak fb fb_gate 1G
 Cinject fb_gate inject 1
 Vinject inject 0 dc 0 ac 1
