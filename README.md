@@ -24,7 +24,50 @@ subtractor straightens it and applies the trim, and a relaxation oscillator turn
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (the leaves as netlisted by xschem, with estimated wire loads), run by
+`signoff` in the whole CI run of this revision unless the run column says otherwise. "sim" marks a figure
+from `signoff sim` of that one bench after its last change, because the bench changed after the CI run. Rows
+that miss stand in `signoff/pending`, and nothing here is signed off.
+
+| Row | Limit | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|
+| conversion_time (enable to done, fast) | 450 us | 435.4 us | 435.4 us | see CI | conversion |
+| conversion (count against own periods) | 2 counts | **16018** (count 16383) | 0.13 (count 150) | see CI | conversion |
+| conversion_fine | 2 counts | **missed**, see pending | | | conversion_fine |
+| resolution_fast | 1 C | 0.53 C | 0.54 C | 0.32 C | resolution |
+| resolution_fine | 0.25 C | 0.13 C | 0.13 C | 0.08 C | resolution |
+| monotonic (least rise for 5 C, at 1.6 / 1.95 V) | 1 count | 11.4 / 5.4 | 9.3 / 9.4 | 14.4 / 15.7 | resolution |
+| nonlinearity δ of I_OSC | 2 % | 1.64 % | 1.33 % | **2.14 %** | sweep |
+| supply_shift | 1 C | 0.54 C | 0.55 C (sim) | 0.09 C | supply |
+| wakeup | 10 us | | **25.7 us** | | wakeup |
+| startup_1us | 1 | **0** | **0** | **0** | startup |
+| startup_1ms | 1 | 1 | 1 | 1 | startup |
+| untrimmed_spread (σ/mean, 30 seeds) | 2 % | 1.69 % (sim) | | | mismatch |
+| active_current | 25 uA | see CI | | | active |
+| powerdown_current | 100 nA | | | 15.2 nA | powerdown |
+| stability (phase margin) | 45 deg | 75.6 deg (sim) | 73.5 deg (sim) | 80.1 deg (sim) | stability |
+| trim_error | 2.5 C | 2.46 C | see CI | **4.98 C** | trim |
+| logic_bench, logic_reset | 0 | 0, 0 | | | logic |
+| model_error, model_agreement, flow rows | | not built | | | |
+
+The supply bench also prints the dead time and the OTA offset at both supply ends:
+
+| Corner | t_d at 1.6 / 1.95 V | OTA offset at 1.6 / 1.95 V |
+|---|---|---|
+| tt | 4.43 / 3.89 ns | -1.68 / -1.60 mV |
+| ss_cold | 5.07 / 2.26 ns (sim) | -1.93 / -1.87 mV (sim) |
+| ff_hot | -10.3 / -9.3 ns | -1.75 / -1.53 mV |
+
+A negative t_d means that the comparator trips a few millivolts before vth, which its second stage is sized
+to do. In power-down at ff_hot the core takes 0.10 nA, the offset reference 0.21 nA, the subtractor 7.4 nA
+and the oscillator 7.5 nA.
+
+The main misses have one cause, the core's slow wake-up (``doc/notes/core_wakeup.rst``). At tt the core is
+still starting when the controller checks for oscillator periods, so the conversion reads 16383 as the
+dead-oscillator rule requires. At ss_cold the core is up in time and the conversion reads within 0.13 counts
+of its own periods.
+
+CI_TIMES
 
 ## Building and testing
 
