@@ -84,7 +84,8 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 ## Design
 
 The leaves are xschem schematics in `xschem/`, typed out by `xschem/typeout.py` from the device lists in
-`spice/leaf/`, which hold the reason for each size beside the device. `make` netlists them into `build/`.
+`spice/leaf/`, which hold the reason for each size beside the device. The device lists themselves were typed
+out by the design scripts in `spice/leaf/generators/`, which are committed with the parameters that made them. `make` netlists them into `build/`.
 `spice/thermo_afe.spice` wires the four leaves together, and `spice/fosse_thermo.spice` adds the controller,
 which runs in Icarus through ngspice's d_cosim in the whole-circuit benches. `rtl/thermo_ctrl.sv` is the
 controller, and `rtl/synth.tcl` maps it onto sky130_fd_sc_hd for the transistor-level active-current bench.
