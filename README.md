@@ -31,8 +31,8 @@ that miss stand in `signoff/pending`, and nothing here is signed off.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| conversion_time (enable to done, fast) | 450 us | 435.4 us | 435.4 us | see CI | conversion |
-| conversion (count against own periods) | 2 counts | **16018** (count 16383) | 0.13 (count 150) | see CI | conversion |
+| conversion_time (enable to done, fast) | 450 us | 435.4 us | 435.4 us | 435.4 us | conversion |
+| conversion (count against own periods) | 2 counts | **16018** (count 16383) | 0.13 (count 150) | 1.70 (count 825) | conversion |
 | conversion_fine | 2 counts | **missed**, see pending | | | conversion_fine |
 | resolution_fast | 1 C | 0.53 C | 0.54 C | 0.32 C | resolution |
 | resolution_fine | 0.25 C | 0.13 C | 0.13 C | 0.08 C | resolution |
@@ -46,7 +46,7 @@ that miss stand in `signoff/pending`, and nothing here is signed off.
 | active_current | 25 uA | see CI | | | active |
 | powerdown_current | 100 nA | | | 15.2 nA | powerdown |
 | stability (phase margin) | 45 deg | 75.6 deg (sim) | 73.5 deg (sim) | 80.1 deg (sim) | stability |
-| trim_error | 2.5 C | 2.46 C | see CI | **4.98 C** | trim |
+| trim_error | 2.5 C | 2.46 C | **refused**: needs gain 1.285 of mid, word reaches 1.263 | **4.98 C** | trim |
 | logic_bench, logic_reset | 0 | 0, 0 | | | logic |
 | model_error, model_agreement, flow rows | | not built | | | |
 
