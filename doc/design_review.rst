@@ -24,7 +24,8 @@ Findings of the first review
      - serious
      - The gain trim (7 bits, 0.70 to 1.40) acts after the subtraction. The offset trim keeps ±20 C of T0.
      - ``tests/test_trim.py`` (scaled by 0.77 and 1.34 trims within 0.7 C, 0.60 is refused). The trim bench
-       (``trim_error``) at every corner.
+       (``trim_error``) at every corner. In the first CI run the part at ss_cold needed 1.285 times the mid
+       gain against 1.263 at code 127, so the gain range is not yet wide enough (``signoff/pending``).
    * - 2
      - res_high_po bends the subtracted current as (T − T0)/R(T): δ of about 6 % and 2.8 C of bow. No kit
        resistor pair cancels it.
