@@ -43,7 +43,7 @@ that miss stand in `signoff/pending`, and nothing here is signed off.
 | startup_1us | 1 | **0** | **0** | **0** | startup |
 | startup_1ms | 1 | 1 | 1 | 1 | startup |
 | untrimmed_spread (σ/mean, 30 seeds) | 2 % | 1.69 % (sim) | | | mismatch |
-| active_current | 25 uA | see CI | | | active |
+| active_current | 25 uA | not measured, see below | | | active |
 | powerdown_current | 100 nA | | | 15.2 nA | powerdown |
 | stability (phase margin) | 45 deg | 75.6 deg (sim) | 73.5 deg (sim) | 80.1 deg (sim) | stability |
 | trim_error | 2.5 C | 2.46 C | **refused**: needs gain 1.285 of mid, word reaches 1.263 | **4.98 C** | trim |
@@ -67,7 +67,13 @@ still starting when the controller checks for oscillator periods, so the convers
 dead-oscillator rule requires. At ss_cold the core is up in time and the conversion reads within 0.13 counts
 of its own periods.
 
-CI_TIMES
+The whole CI run of this revision (one `bash .ci/run` in a fresh clone, 8 cores) took 61 minutes of wall
+time in the spec check alone (3635 s), before the planted fault. The fine conversion ran into its 50-minute
+allowance and the transistor-level active-current bench into its allowance of that run (30 minutes, since
+raised to 60), so neither gave a figure there. A fast conversion takes about 20 CPU-minutes at one corner
+(19.5 minutes at tt in a `signoff sim` run), the resolution sweep about 6 minutes at each of its nine
+corner and supply points, and the trim bench about 4 minutes a corner. The CI therefore exceeds its budget of
+150 CPU-minutes, which stands in `signoff/pending`. The active current is not measured yet.
 
 ## Building and testing
 
