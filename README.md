@@ -70,7 +70,7 @@ of its own periods.
 The whole CI run of this revision (one `bash .ci/run` in a fresh clone, 8 cores) took 61 minutes of wall
 time in the spec check alone (3635 s), before the planted fault. The fine conversion ran into its 50-minute
 allowance and the transistor-level active-current bench into its allowance of that run (30 minutes, since
-raised to 60), so neither gave a figure there. A fast conversion takes about 20 CPU-minutes at one corner
+raised to 90), so neither gave a figure there. A fast conversion takes about 20 CPU-minutes at one corner
 (19.5 minutes at tt in a `signoff sim` run), the resolution sweep about 6 minutes at each of its nine
 corner and supply points, and the trim bench about 4 minutes a corner. The CI therefore exceeds its budget of
 150 CPU-minutes, which stands in `signoff/pending`. The active current is not measured yet.
