@@ -107,9 +107,10 @@ Cases of the second review
      - The reset is a latch that the comparator sets and holds while its output is high, and a timer clears it
        only after the comparator has fallen, so the reset is the comparator's output or the one-shot. The
        capacitor is clamped to 0 V while en_a is low.
-     - Block runs of relax_osc at tt, ss_cold and ff_hot: enabled from a capacitor charged to vdd, with en_a
-       already high, and with vth held at 0 V for 2 us after enable. Each oscillated normally from the first
-       pulse. This run is not in the sign-off configuration yet and stands in ``signoff/pending``.
+     - The own row ``charged_enable_edges`` (``benches/charged_enable.sp``): relax_osc enabled from a
+       capacitor at vdd, with vth at 0 V for 2 us after en_a and rising to 0.5 V by 4 us, must give at least
+       five oscillator edges between 5 and 25 us. ``signoff sim`` gave 10, 9 and 11 edges at tt, ss_cold and
+       ff_hot on the schematic.
    * - 3
      - With a pair offset that opposes ΔV, the core has a second, high-current state past the peak of the
        reference, which a start-up cell that senses only the all-off state does not see.

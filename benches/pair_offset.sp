@@ -1,0 +1,41 @@
+* fosse-thermo wake-up with a three-sigma offset of the D1/D2 pair, both signs
+* The offset is added to D2's threshold (0.84 mV sigma for the pair, so 2.5 mV). An offset against dV can hold
+* the core in a high-current state, so each run must settle to a current near the one without offset.
+.option method=gear
+.include $ROOT/benches/include/held_output.spice
+.param t_en=10u
+Vdd vdd 0 {vdd}
+Ven en_src 0 pwl(0 0 {t_en} 0 {t_en+2n} {vdd})
+Ren en_src en_a 1k
+
+.control
+set num_threads=1
+save i(Viptat)
+let vt0 = @m.xcore.xd2.msky130_fd_pr__nfet_01v8[delvto]
+let results = vector(3)
+let settles = vector(3)
+let shifts = vector(3)
+let shifts[1] = 2.5e-3
+let shifts[2] = -2.5e-3
+let k = 0
+while k < 3
+  let v = vt0 + shifts[k]
+  alter @m.xcore.xd2.msky130_fd_pr__nfet_01v8[delvto] = $&v
+  tran 10n 70u
+  meas tran i_final avg i(Viptat) from=60u to=70u
+  let error = abs(i(Viptat) / i_final - 1)
+  meas tran t_settle when error=0.01 cross=last
+  let results[k] = i_final
+  let settles[k] = (t_settle - 10e-6) * 1e6
+  let k = k + 1
+end
+let ratio_plus = results[1] / results[0]
+let ratio_minus = results[2] / results[0]
+let shift_pct = 100 * vecmax(abs(results / results[0] - 1))
+let settle_worst_us = vecmax(settles)
+echo "ratio_plus = $&ratio_plus"
+echo "ratio_minus = $&ratio_minus"
+echo "shift_pct = $&shift_pct"
+echo "settle_worst_us = $&settle_worst_us"
+.endc
+.end
