@@ -26,22 +26,33 @@ Vout iosc 0 0.25
 xbias_osc ibias_osc ibias_osc vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
 .ends ramped
 
-Vfast vdd_fast 0 pwl(0 0 1u {vdd})
-Vslow vdd_slow 0 pwl(0 0 1m {vdd})
+* The copies ramp in two separate runs, the other copy's supply held at 0 V. In one run together, a copy
+* that hangs in a wrong state sets the step for the other and the run took more than 30 minutes.
+.param fast_on=1 slow_on=0
+Vfast vdd_fast 0 pwl(0 0 1u {vdd * fast_on})
+Vslow vdd_slow 0 pwl(0 0 1m {vdd * slow_on})
 xfast vdd_fast ramped
 xslow vdd_slow ramped
 
 .control
 set num_threads=1
 save i(v.xfast.viptat) i(v.xslow.viptat)
+* made before the first run so that the second run's plot still sees them
+let fast = vector(2)
 tran 100n 1.1m
 meas tran fast_20us find i(v.xfast.viptat) at=21u
 meas tran fast_end avg i(v.xfast.viptat) from=1.09m to=1.1m
+let fast[0] = fast_20us
+let fast[1] = fast_end
+alterparam fast_on=0
+alterparam slow_on=1
+reset
+tran 100n 1.1m
 meas tran slow_20us find i(v.xslow.viptat) at=1.02m
 meas tran slow_end avg i(v.xslow.viptat) from=1.09m to=1.1m
-let ok_1us = (fast_20us gt 50e-9) * (abs(fast_20us / fast_end - 1) lt 0.01)
+let ok_1us = (fast[0] gt 50e-9) * (abs(fast[0] / fast[1] - 1) lt 0.01)
 let ok_1ms = (slow_20us gt 50e-9) * (abs(slow_20us / slow_end - 1) lt 0.01)
-let iptat_1us_na = fast_20us * 1e9
+let iptat_1us_na = fast[0] * 1e9
 let iptat_1ms_na = slow_20us * 1e9
 echo "ok_1us = $&ok_1us"
 echo "ok_1ms = $&ok_1ms"

@@ -21,3 +21,10 @@ Stability at ff_hot
 Active-current run time
    The transistor-level active bench, with the synthesised controller's kit cells at 10 MHz, did not finish in
    its 30-minute allowance. The allowance is now 90 minutes, and the bench has not yet given a figure.
+
+Start-up copies in one run
+   The planted start-up fault timed out at ff_hot in CI: with the start-up injector on the wrong gate, the
+   copy on the 1 us ramp hung at 21 nA, and in one run with the 1 ms copy the solver took more than 30 minutes.
+   Each copy alone took 15 s and 3 min. The two copies now ramp in two runs of the same deck, the other
+   copy's supply held at 0 V. ``signoff sim`` of the faulted copy at ff_hot then took 10.6 minutes, and the
+   healthy bench at tt 1.3 minutes with the same figures as before (346 and 505 nA).
