@@ -7,15 +7,32 @@ Ren en_src en_a 1k
 .control
 set num_threads=1
 set wr_singlescale
-* A few points need more than the default 100 iterations to converge. Tighter tolerances were tried and
-* let some points of this self-biased circuit jump to another solution.
-.option itl2=400
-dc temp -40 125 5
-let iosc_ua = i(Vout) * 1e6
-let iptat_ua = i(Viptat) * 1e6
+.option itl1=400
+* Each temperature is a transient from its operating point, and the currents are read after 30 us. A DC
+* sweep solves every temperature afresh by source stepping, which is a quasi-static supply ramp, and at ff
+* below -20 C it landed on states that the circuit leaves at once in a transient (I_OSC 0.28 against
+* 0.346 uA at -30 C). Results go into vectors made before the first run.
+let temps = vector(34) * 5 - 40
+let iosc_ua = vector(34)
+let iptat_ua = vector(34)
+let k = 0
+while k < 34
+  reset
+  let t = temps[k]
+  option temp = $&t
+  tran 100n 35u
+  meas tran iosc_avg avg i(Vout) from=30u to=35u
+  meas tran iptat_avg avg i(Viptat) from=30u to=35u
+  let iosc_ua[k] = iosc_avg * 1e6
+  let iptat_ua[k] = iptat_avg * 1e6
+  let k = k + 1
+end
+setplot const
+let temp_c = temps
+setscale temp_c
 wrdata sweep.txt iosc_ua iptat_ua
 let i_cold = iosc_ua[0]
-let i_hot = iosc_ua[length(iosc_ua) - 1]
+let i_hot = iosc_ua[33]
 echo "iosc_cold_ua = $&i_cold"
 echo "iosc_hot_ua = $&i_hot"
 .endc

@@ -24,8 +24,8 @@ Findings of the first review
      - serious
      - The gain trim (7 bits, 0.70 to 1.40) acts after the subtraction. The offset trim keeps ±20 C of T0.
      - ``tests/test_trim.py`` (scaled by 0.77 and 1.34 trims within 0.7 C, 0.60 is refused). The trim bench
-       (``trim_error``) at every corner. In the first CI run the part at ss_cold needed 1.285 times the mid
-       gain against 1.263 at code 127, so the gain range is not yet wide enough (``signoff/pending``).
+       (``trim_error``) at every corner. With a fixed gain leg of 170 units the word reached only 1.263 of
+       the mid gain, and the part at ss_cold needed 1.285. The fixed leg is now 116 units (0.64 to 1.36 of mid).
    * - 2
      - res_high_po bends the subtracted current as (T − T0)/R(T): δ of about 6 % and 2.8 C of bow. No kit
        resistor pair cancels it.
@@ -80,8 +80,9 @@ Findings of the first review
      - moderate
      - The pair runs at u ≈ 1 to 1.5, so its mismatch enters as σ(ΔV_T)/ΔV. The start-up cell boosts the core
        during wake-up.
-     - The mismatch bench (``untrimmed_spread``) and the wakeup bench at ss_cold, on the same sizing.
-       Again after extraction: not built yet.
+     - The mismatch bench (``untrimmed_spread``) and the wakeup bench at ss_cold, on the same sizing. The
+       wake-up still misses at ss_cold (17.1 us, ``doc/notes/core_wakeup.rst``). Again after extraction: not
+       built yet.
 
 Cases of the second review
 --------------------------
@@ -100,7 +101,8 @@ Cases of the second review
      - ``scripts/trim.py`` takes the counts read with each trim bit flipped at the first trim temperature and
        uses the measured leg weights.
      - ``tests/test_trim.py::test_measured_legs_take_out_leg_mismatch``. The trim bench reads the legs
-       (``--legs``). A trim check with fixed mismatch seeds is not built yet.
+       (``--legs``), and the own row ``trim_error_mismatch`` repeats the whole trim at tt with five fixed
+       mismatch seeds.
    * - 2
      - An edge-fired capacitor reset has a dead state: a capacitor charged above vth by leakage during a long
        power-down gives no edge at the next enable, and the count reads 16383.
@@ -114,10 +116,12 @@ Cases of the second review
    * - 3
      - With a pair offset that opposes ΔV, the core has a second, high-current state past the peak of the
        reference, which a start-up cell that senses only the all-off state does not see.
-     - The start-up cell senses a copy of I_REF and injects until I_REF is established. The difference branch
+     - The start-up cell places the large gates near their final levels from replicas of a bounded start-up
+       current and lets go once a copy of I_REF passes a fraction of that current. The difference branch
        sinks 0.8 I_D1, so its current stays positive under any pair offset, and a weak stack into the R_b branch
-       clears the high-current state while the sense sees no I_REF.
-     - Block runs of the core with ±3 sigma pair offset (D2 widened or narrowed by the equivalent current
-       ratio): the 1 ms ramp starts at tt, ss_cold and ff_hot. Wake-up with offset took as long as without
-       (``doc/notes/core_wakeup.rst``). These runs are not in the sign-off configuration yet and stand in
-       ``signoff/pending``.
+       clears the high-current state while the start-up is on.
+     - The own rows ``pair_offset_shift`` and ``pair_offset_settle`` (``benches/pair_offset.sp``): wake-up
+       with D2's threshold moved by ±2.5 mV, three sigma of the pair. ``signoff sim`` gave a shift of 1.17,
+       2.29 and 0.30 % and a worst settling of 10.5, 13.5 and 8.5 us at tt, ss_cold and ff_hot. The 1 ms ramp
+       with that offset passed in six block runs of the core and is not in the configuration
+       (``signoff/pending``).

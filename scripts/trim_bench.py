@@ -34,12 +34,13 @@ def frequency_mhz(work, label, temp_c, gain_code, offset_code):
     """Eight oscillator periods of the front end, as in the resolution bench.
 
     A run whose operating point missed the running state is repeated with a start-up allowance, and its
-    eight periods are taken after 70 us.
+    eight periods are taken after 70 us. Each window holds eleven periods at 0.3 MHz, which the lowest
+    gain code reaches at ss_cold and -10 C.
     """
     try:
-        return run_periods(work, label, temp_c, gain_code, offset_code, 30e-6, 0.0)
+        return run_periods(work, label, temp_c, gain_code, offset_code, 40e-6, 0.0)
     except BenchError:
-        return run_periods(work, f"{label}_long", temp_c, gain_code, offset_code, 100e-6, 70e-6)
+        return run_periods(work, f"{label}_long", temp_c, gain_code, offset_code, 110e-6, 70e-6)
 
 
 def run_periods(work, label, temp_c, gain_code, offset_code, stop, delay):

@@ -160,12 +160,12 @@ C {lab_pin.sym} -20 1040 0 0 {name=l_Xload_out_1 lab=mirror}
 C {lab_pin.sym} 20 1070 0 1 {name=l_Xload_out_2 lab=vss}
 C {lab_pin.sym} 20 1040 0 1 {name=l_Xload_out_3 lab=vss}
 T {mirror load output} 50 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 1040 0 0 {name=gain0 L=0.42 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.07 nrs=0.07 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 1040 0 0 {name=gain0 L=0.42 W=0.55 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 nrd=0.254545 nrs=0.254545 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 440 1010 0 1 {name=l_Xgain0_0 lab=gain_drain}
 C {lab_pin.sym} 400 1040 0 0 {name=l_Xgain0_1 lab=stage1}
 C {lab_pin.sym} 440 1070 0 1 {name=l_Xgain0_2 lab=vss}
 C {lab_pin.sym} 440 1040 0 1 {name=l_Xgain0_3 lab=vss}
-T {second stage, runs below the first stage current density so it trips a few mV early and offsets part of the comparator lag} 470 990 0 0 0.2 0.2 {}
+T {Second stage at the current density of the first-stage load, so it trips at balance however little gain the first stage has at ff and 125 C.} 470 990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 1040 0 0 {name=gain_cascode L=0.42 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.07 nrs=0.07 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 860 1010 0 1 {name=l_Xgain_cascode_0 lab=compare_n}
 C {lab_pin.sym} 820 1040 0 0 {name=l_Xgain_cascode_1 lab=cascode_bias}
@@ -350,13 +350,13 @@ C {lab_pin.sym} 820 2340 0 0 {name=l_Xdummy_drv_n_1 lab=reset}
 C {lab_pin.sym} 860 2370 0 1 {name=l_Xdummy_drv_n_2 lab=vss}
 C {lab_pin.sym} 860 2340 0 1 {name=l_Xdummy_drv_n_3 lab=vss}
 T {dummy driver pull-down} 890 2290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 2340 0 0 {name=reset_switch L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.07 nrs=0.07 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 2340 0 0 {name=reset_switch L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.035 nrs=0.035 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 2310 0 1 {name=l_Xreset_switch_0 lab=iosc}
 C {lab_pin.sym} 1240 2340 0 0 {name=l_Xreset_switch_1 lab=reset}
 C {lab_pin.sym} 1280 2370 0 1 {name=l_Xreset_switch_2 lab=vss}
 C {lab_pin.sym} 1280 2340 0 1 {name=l_Xreset_switch_3 lab=vss}
-T {reset switch} 1310 2290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 2340 0 0 {name=reset_dummy L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {Reset switch, wide enough to empty the ramp within the short pulse at ff and 125 C.} 1310 2290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 2340 0 0 {name=reset_dummy L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.07 nrs=0.07 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 2310 0 1 {name=l_Xreset_dummy_0 lab=iosc}
 C {lab_pin.sym} 1660 2340 0 0 {name=l_Xreset_dummy_1 lab=reset_n}
 C {lab_pin.sym} 1700 2370 0 1 {name=l_Xreset_dummy_2 lab=iosc}

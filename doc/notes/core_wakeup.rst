@@ -1,10 +1,10 @@
 Core wake-up and the 1 us supply ramp
 =====================================
 
-The core misses two rows of the specification after three recorded attempts: wake-up from enable to I_PTAT
+The core misses two rows of the specification after four recorded attempts: wake-up from enable to I_OSC
 within 1 % of final (at most 10 us at ss_cold), and start-up on a 1 us supply ramp (I_PTAT within 1 % of its
-final value 20 us after the ramp). Both stand in ``signoff/pending`` with their best figures. The start-up on a
-1 ms ramp passes at every corner, also with three-sigma pair offset of both signs.
+final value 20 us after the ramp) at tt and ss_cold. Both stand in ``signoff/pending`` with their best figures.
+The start-up on a 1 ms ramp passes at every corner, also with three-sigma pair offset of both signs.
 
 The figures below come from block runs of the core in the designers' own decks (gear integration, iptat into
 the real subtractor or a diode load, vdd already up for wake-up).
@@ -27,6 +27,31 @@ Third attempt
    in power-down, removing the node between the peaking output and its cascode, and an earlier release of the
    start-up were each tried. None beat the second attempt, and the leaf was left as it was.
 
+Fourth attempt
+   The injector is gone. The start-up now places the large gates near their final levels at once and lets go
+   when the peaking output carries a fraction of the start-up current. A long pfet stack sets a start-up current
+   that tracks the final I_REF within a factor of two over corners. It runs through a short replica of the
+   reference mirror input and a follower gate drop, and pfet followers on ref_p, d1_p, d2_p and out_p pull
+   those gates down hard until they near the replica level, where they fade. An nfet replica of the peaking
+   output drives nfet followers on peak_b and rb_bot in the same way. The cascode bias is clamped to vss in
+   power-down and held near its level by a copy of the start-up current, so it no longer collapses with I_REF.
+   The sense threshold is a copy of the start-up current that is switched off once started. It also holds the
+   sense high on a slow ramp, so the coupling capacitor is now 32 fF. The start-up parts are off in steady
+   state: I_PTAT moves by less than 0.03 % at tt from -40 to 125 C, and the core takes 0.1 nA in power-down
+   at ff_hot.
+
+   The wakeup bench settles to 1 % in 12.5, 17.0 and 9.6 us (tt, ss_cold, ff_hot), and I_OSC stays within 0.2 %
+   of final from 16.3, 18.4 and 11.7 us after enable. The 1 us ramp leaves I_PTAT within 3.4, 1.4 and 0.15 %
+   of final 20 us after the ramp. At ss_cold the loop keeps rising while the sense node slews, so it is released
+   at about 1.5 times its final current and needs another 6 us to settle, and the subtractor alone needs
+   7.75 us. The 10 us row needs the core final within about 2 us of enable.
+
+Precharge variant of the fourth attempt
+   In a parallel block run the injector was replaced by replica-driven followers on ref_p and peak_b only,
+   released by a wider sense. The burst fell from 9.7 to 1.4 uA at tt, and the wakeup bench gave 17.2, 26.8
+   and 16.1 us (tt, ss_cold, ff_hot). At ss_cold the translinear gates still took about 8 us to rise and
+   I_OSC dipped to zero when the start-up released, so this variant was not taken.
+
 Cause
    The start-up injection is followed by a burst of 10 to 40 times the final current and then a slow collapse
    and crawl back. The cascode biases are made from I_REF, so they collapse with it at low current and starve
@@ -40,6 +65,7 @@ What the next attempt needs
    about 0.4 % of margin for smaller gates.
 
 Effect on the whole circuit
-   The controller checks for oscillator periods between 12.8 and 25.6 us after enable. With the core still
-   starting then, the whole-circuit conversion at tt saw no periods and read 16383, as the dead-oscillator rule
-   requires, so the conversion rows miss.
+   The controller checks for oscillator periods between 12.8 and 25.6 us after enable and then counts. With
+   the second attempt's core still starting then, the whole-circuit conversion at tt saw no periods and read
+   16383, as the dead-oscillator rule requires. With the fourth attempt's core the fast conversion at tt reads
+   361, 0.71 counts from its own periods (``signoff sim`` of the conversion bench).

@@ -46,6 +46,24 @@ Timer current gated between pulses
    Gating the timer current off between pulses was tried to save 0.5 uA. It gave pulses of 6 to 30 ns, or
    0.6 ns longer ones, so the timer runs continuously.
 
+Early trip at ff and 125 C
+   The second stage ran at a quarter of the first-stage load's current density, so it tripped before the
+   input pair balanced. At ff and 125 C the first stage's gain falls to about 5, and the trip moved 11 mV below
+   vth. The effective ramp swing (ramp slope times period) was 0.4999 V at -40 and 27 C but 0.4892 V at 125 C,
+   on an ideal charge current, which is about 2.3 C of the 4.98 C that the trim bench read high at 125 C at
+   ff_hot. The second-stage device is now
+   W = 0.55 um, at the load's density, so the stage trips at balance whatever the first stage's gain.
+
+Ramp not emptied at 125 C
+   The reset pulse shortens to about 2.4 ns at ff and 125 C, and the W = 2 um switch left the ramp 0.5 to
+   1.1 mV above 0 V there against 1.4 to 1.8 mV below it in the cold. The switch is now W = 4 um with a
+   W = 2 um dummy, and the ramp starts 3.0 to 3.5 mV below 0 V at every temperature at ff_hot.
+
+   With both changes the swing on an ideal current stays within 0.5014 to 0.5036 V at ff_hot, 0.5043 to
+   0.5071 V at tt and 0.5056 to 0.5101 V at ss_cold over -40 to 125 C. The price is a longer dead time, about
+   13 ns more at ff_hot and 27 C.
+
 Open items
-   At ss_cold and 0.75 uA t_d is 11.7 ns, over the 10 ns budget. At ff_hot with the core's PTAT bias of
-   0.33 uA the osc pulse is 2.6 ns, under the 3 ns wanted, so the timer needs temperature compensation.
+   At ss_cold and 0.75 uA t_d is 11.7 ns, over the 10 ns budget, and the early trip no longer offsets any of
+   it. The swing at ff_hot still falls by about 1 mV from 100 to 125 C in the front end, which is 0.5 C at
+   125 C after trim.

@@ -42,3 +42,22 @@ Slow cascode bias
 Sense node lost at ff_hot on a slow ramp
    On a 1 ms ramp at ff_hot, 0.24 nA of leakage beat 0.1 nA of capacitive coupling on the sense node. The
    pull-down is stacked and the coupling capacitor is 288 fF, which slowed wake-up at ss_cold.
+
+Slow start-up replicas
+   The first replica of the reference mirror input had the mirror's own L = 10 and took 5 us to charge from
+   a 0.1 uA start-up current. The replicas are now L = 2. The pfet replica matches the L = 10 mirror within
+   10 mV, while an nfet at L = 2 reads about 30 mV high, which the peaking follower's width absorbs.
+
+Shrinking the loop mirrors
+   Shorter adder, subtractor and translinear devices charged faster but moved I_PTAT by 0.3 to 3 %, so the
+   loop path keeps its sizes, and the adder and subtractor mirror gates and the loop output get followers
+   instead.
+
+Cascode bias lifted by the switched supply
+   With the cascode bias clamped to vss in power-down, the rising switched supply still coupled it up to
+   about 1.5 V through the cascode gates, and a small start-up sink took 6 us to bring it down. The sink is now
+   the full start-up current.
+
+Start-up latched on
+   With the sense threshold close to the copy of the final I_REF, the core settled at twice its current with
+   the followers on. The threshold is now well below that copy, and the sense pull-down is twice as wide.

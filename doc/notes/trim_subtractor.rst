@@ -49,3 +49,17 @@ Slow wake-up and surge
    gate at vdd in power-down. With an ideal core I_OSC now settles in 7.75 us at ss_cold, 6.3 us at tt and
    4.8 us at ff_hot. The smaller trim legs have 2.8 times the step mismatch, which the measured leg weights of
    the trim procedure take out.
+
+Gain range short at ss_cold
+   With a fixed gain leg of 170 units against 64 for the mid code, the gain word spanned 0.73 to 1.27 of the
+   mid gain, and the part at ss_cold needed 1.285. After the oscillator changes it needs 1.324. The fixed
+   leg is now 116 units and the subtraction diode 115, so the word spans 0.64 to 1.36 of a mid gain that is
+   0.3 % above the old one. One code is 0.56 % of gain instead of 0.43 %, which moves the ends of the range by
+   at most 0.46 C after trim.
+
+Output mirror ratio at 125 C
+   At ff and 125 C the input cascode of the output mirror had 47 mV across it, so the mirror's input device
+   sat about 90 mV nearer its source than the output device. The ratio rose by 0.35 % from -40 to 125 C and put
+   an upturn on I_OSC at the hot end (local slope 12 % above average over 120 to 125 C). The mirror devices
+   are now L = 16 instead of 8, which takes δ at ff_hot from 1.88 to 1.60 % in the tight-tolerance deck of
+   ``doc/notes/curvature.rst``. We have not checked how much of the ratio error is left.

@@ -36,8 +36,8 @@ Xin_vth stage1 vth tail tail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=2 nf=1 ad=0.58 
 Xload_diode mirror mirror vss vss sky130_fd_pr__nfet_01v8_lvt L=0.42 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 * mirror load output
 Xload_out stage1 mirror vss vss sky130_fd_pr__nfet_01v8_lvt L=0.42 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
-* second stage, runs below the first stage current density so it trips a few mV early and offsets part of the comparator lag
-Xgain0 gain_drain stage1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.42 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+* Second stage at the current density of the first-stage load, so it trips at balance however little gain the first stage has at ff and 125 C.
+Xgain0 gain_drain stage1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.42 W=0.55 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 mult=1 m=1
 * second stage cascode on a fixed bias, keeps the gain device drain off the supply
 Xgain_cascode compare_n cascode_bias gain_drain vss sky130_fd_pr__nfet_01v8_lvt L=0.42 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
 * second stage load
@@ -95,10 +95,10 @@ Xreset_drv_n reset pulse_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.
 Xdummy_drv_p reset_n reset vdd_gated vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
 * dummy driver pull-down
 Xdummy_drv_n reset_n reset vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
-* reset switch
-Xreset_switch iosc reset vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+* Reset switch, wide enough to empty the ramp within the short pulse at ff and 125 C.
+Xreset_switch iosc reset vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
 * half-size dummy takes back the channel charge of the switch
-Xreset_dummy iosc reset_n iosc vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+Xreset_dummy iosc reset_n iosc vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
 * output cell on the gated rail
 Xosc_inv pulse_n vss vss vdd vdd_gated osc sky130_fd_sc_hd__inv_1
 * ramp held at 0 V in power-down

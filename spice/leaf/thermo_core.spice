@@ -170,15 +170,19 @@ XVcn vcn vcn vcn_low vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 p
 XVcnLow vcn_low vcn_low vss vss sky130_fd_pr__nfet_01v8_lvt L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
 
 * senses I_REF, a copy of the peaking output
-XSuDn sense peak_b sense_mid vss sky130_fd_pr__nfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=1 m=1
+XSuDn sense peak_b sense_mid vss sky130_fd_pr__nfet_01v8 L=4 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 mult=1 m=1
 * second stack device cuts the hot leakage that would beat the ramp coupling
-XSuDn2 sense_mid peak_b vss vss sky130_fd_pr__nfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=1 m=1
-* preset high in power-down so wake-up starts with a boost
+XSuDn2 sense_mid peak_b vss vss sky130_fd_pr__nfet_01v8 L=4 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 mult=1 m=1
+* preset high in power-down so wake-up starts with the start-up on
 XSuPre sense en_a vddi vddi sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 * keeps sense high while vdd ramps
-XSuCap vddi sense sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mult=1 m=1
+XSuCap vddi sense sky130_fd_pr__cap_mim_m3_1 w=4 l=4 mult=1 m=1
 * pull-up, a copy of the loop output, wins when u and so I_REF are too small
 XSuUp sense out_p vddi vddi sky130_fd_pr__pfet_01v8_lvt L=16 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+* sense threshold, a fraction of the start-up current
+XSuHold hold_mid replica_p vddi vddi sky130_fd_pr__pfet_01v8_lvt L=12 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
+* threshold drops once started
+XSuHoldEn sense start_n hold_mid vddi sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 * sense buffer
 XSuInvP start_n sense vddi vddi sky130_fd_pr__pfet_01v8 L=1 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
 * sense buffer
@@ -187,42 +191,50 @@ XSuInvN start_n sense vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 
 XSuBufP start start_n vddi vddi sky130_fd_pr__pfet_01v8 L=1 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
 * sense buffer
 XSuBufN start start_n vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
-* pulls the cascode bias down during the boost, its own bias is slow to fall from vdd
-XSuCas vcp start cas_en vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
-* off in power-down
-XSuCasEn cas_en en_a vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
-* threshold while injecting, so the sense latches once I_REF passes it
-XSuHold0 suhold_1 start_n vddi vddi sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+
+* long stack sets the start-up current within a factor of two over corners
+XSuBias0 subias_1 start_n vddi vddi sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 * repeated stack unit
-XSuHold1 suhold_2 start_n suhold_1 vddi sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
-* repeated stack unit
-XSuHold2 suhold_3 start_n suhold_2 vddi sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
-* repeated stack unit
-XSuHold3 suhold_4 start_n suhold_3 vddi sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
-* repeated stack unit
-XSuHold4 suhold_5 start_n suhold_4 vddi sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
-* repeated stack unit
-XSuHold5 suhold_6 start_n suhold_5 vddi sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
-* repeated stack unit
-XSuHold6 suhold_7 start_n suhold_6 vddi sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
-* repeated stack unit
-XSuHold7 suhold_8 start_n suhold_7 vddi sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
-* repeated stack unit
-XSuHold8 suhold_9 start_n suhold_8 vddi sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
-* repeated stack unit
-XSuHold9 suhold_10 start_n suhold_9 vddi sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
-* repeated stack unit
-XSuHold10 suhold_11 start_n suhold_10 vddi sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
-* repeated stack unit
-XSuHold11 suhold_12 start_n suhold_11 vddi sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
-* repeated stack unit
-XSuHold12 suhold_13 start_n suhold_12 vddi sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
-* repeated stack unit
-XSuHold13 suhold_14 start_n suhold_13 vddi sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
-* repeated stack unit
-XSuHold14 suhold_15 start_n suhold_14 vddi sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
-* repeated stack unit
-XSuHold15 sense start_n suhold_15 vddi sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XSuBias1 start_bias start_n subias_1 vddi sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+* start-up current mirror
+XSuMn start_bias start_bias vss vss sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
+* off once started
+XSuMnOff start_bias start_n vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+* replica branch sink
+XSuSk follow_p start_bias vss vss sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
+* holds the cascode bias up while I_REF is still small
+XSuCas vcp start_bias vss vss sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
+
+* reference mirror replica at the final current density, short for a small gate
+XSuRep replica_p replica_p vddi vddi sky130_fd_pr__pfet_01v8_lvt L=2 W=6.7 nf=1 ad=1.943 as=1.943 pd=13.98 ps=13.98 mult=1 m=1
+* follower gate drop replica
+XSuFr follow_p follow_p replica_p vddi sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=1 m=1
+* off once started
+XSuFrOff follow_p start vddi vddi sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+* pulls ref_p down hard and stops near the replica level, so every mirror copy starts near its final value
+XSuFol_ref_p vss follow_p ref_p vddi sky130_fd_pr__pfet_01v8_lvt L=1 W=6.4 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38 mult=1 m=1
+* follower
+XSuFol_d1_p vss follow_p d1_p vddi sky130_fd_pr__pfet_01v8_lvt L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+* follower
+XSuFol_d2_p vss follow_p d2_p vddi sky130_fd_pr__pfet_01v8_lvt L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+* weak follower, the loop output sits above the replica level
+XSuFol_out_p vss follow_p out_p vddi sky130_fd_pr__pfet_01v8_lvt L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+
+* NMOS replica feed
+XSuPs replica_feed replica_p vddi vddi sky130_fd_pr__pfet_01v8_lvt L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+* off once started
+XSuPsEn follow_n start_n replica_feed vddi sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+* follower gate drop replica
+XSuNf follow_n follow_n replica_n vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+* peaking output replica, short for a small gate
+XSuNr replica_n replica_n vss vss sky130_fd_pr__nfet_01v8 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
+* off once started
+XSuNfOff follow_n start_n vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+* charges the peaking output gates and fades near the replica level
+XSuFol_peak_b vddi follow_n peak_b vss sky130_fd_pr__nfet_01v8 L=1 W=1.4 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 mult=1 m=1
+* follower
+XSuFol_rb_bot vddi follow_n rb_bot vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+
 * off in power-down
 XSuClrEn clr_top en_b vddi vddi sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 * injects into R_b so u clears the pair offset and the high-current state collapses
@@ -249,12 +261,11 @@ XSuClr9 suclr_10 start_n suclr_9 vddi sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0
 XSuClr10 suclr_11 start_n suclr_10 vddi sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 * repeated stack unit
 XSuClr11 rb_top start_n suclr_11 vddi sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
-* injector off in power-down
-XSuEn inj_top en_b vddi vddi sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+* off in power-down
+XSuEn lift_top en_b vddi vddi sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 * lifts the peaking cascode gate while starting, its bias comes from I_REF
-XSuVcn vcn start_n inj_top vddi sky130_fd_pr__pfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
-* injector charges the peaking output gates until I_REF is established
-XSuInj peak_b start_n inj_top vddi sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XSuVcn vcn start_n lift_top vddi sky130_fd_pr__pfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+
 * power-down clamp to vss
 XPd_rb_bot rb_bot en_b vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
 * power-down clamp to vss
@@ -271,6 +282,8 @@ XPd_tl_n4 tl_n4 en_b vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 a
 XPd_peak_a peak_a en_b vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
 * power-down clamp to vss
 XPd_vcn vcn en_b vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+* power-down clamp to vss, the cascodes then start fully on
+XPd_vcp vcp en_b vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
 * power-down clamp to the switched supply
 XPd_ref_p ref_p en_a vddi vddi sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
 * power-down clamp to the switched supply
@@ -279,8 +292,6 @@ XPd_d1_p d1_p en_a vddi vddi sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 a
 XPd_d2_p d2_p en_a vddi vddi sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
 * power-down clamp to the switched supply
 XPd_out_p out_p en_a vddi vddi sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
-* power-down clamp to the switched supply
-XPd_vcp vcp en_a vddi vddi sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
 
 * wire load estimate
 Cw_ref_p ref_p vss 2f
@@ -310,4 +321,10 @@ Cw_peak_b peak_b vss 2f
 Cw_sense sense vss 2f
 * wire load estimate
 Cw_vddi vddi vss 2f
+* wire load estimate
+Cw_replica_p replica_p vss 2f
+* wire load estimate
+Cw_follow_p follow_p vss 2f
+* wire load estimate
+Cw_follow_n follow_n vss 2f
 .ends

@@ -78,11 +78,11 @@ XPUSH_3 push_mid loop_a vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=32 nf=32 ad=4.64 a
 * I_PTAT copy cascode
 XPUSH_C diff bias_cp push_mid vdd sky130_fd_pr__pfet_01v8 L=1 W=32 nf=32 ad=4.64 as=4.93 pd=41.28 ps=43.86 mult=1 m=1
 * subtraction node diode, cascode stacked on it
-XDIFF_D_M diff_gate diff_gate vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=150 nf=150 ad=21.75 as=22.04 pd=193.5 ps=196.08 mult=1 m=1
-XDIFF_D_C diff diff diff_gate vss sky130_fd_pr__nfet_01v8 L=0.5 W=38 nf=38 ad=5.51 as=5.8 pd=49.02 ps=51.6 mult=1 m=1
+XDIFF_D_M diff_gate diff_gate vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=115 nf=115 ad=16.82 as=16.82 pd=149.64 ps=149.64 mult=1 m=1
+XDIFF_D_C diff diff diff_gate vss sky130_fd_pr__nfet_01v8 L=0.5 W=29 nf=29 ad=4.35 as=4.35 pd=38.7 ps=38.7 mult=1 m=1
 * fixed gain leg
-XGAIN_F_M gain_f_b diff_gate vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=170 nf=170 ad=24.65 as=24.94 pd=219.3 ps=221.88 mult=1 m=1
-XGAIN_F_C gain diff gain_f_b vss sky130_fd_pr__nfet_01v8 L=0.5 W=42 nf=42 ad=6.09 as=6.38 pd=54.18 ps=56.76 mult=1 m=1
+XGAIN_F_M gain_f_b diff_gate vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=116 nf=116 ad=16.82 as=17.11 pd=149.64 ps=152.22 mult=1 m=1
+XGAIN_F_C gain diff gain_f_b vss sky130_fd_pr__nfet_01v8 L=0.5 W=29 nf=29 ad=4.35 as=4.35 pd=38.7 ps=38.7 mult=1 m=1
 * gain trim legs, binary
 XGAIN_0_M gain_0_b diff_gate vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 XGAIN_0_S gain_0_s tg0 gain_0_b vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
@@ -107,11 +107,11 @@ XGAIN_6_M gain_6_b diff_gate vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=64 nf=64 ad
 XGAIN_6_S gain_6_s tg6 gain_6_b vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 XGAIN_6_C gain diff gain_6_s vss sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=16 ad=2.32 as=2.61 pd=20.64 ps=23.22 mult=1 m=1
 * output mirror input, low-voltage cascode
-XOUT_D gain_mid gain rail vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
+XOUT_D gain_mid gain rail vdd sky130_fd_pr__pfet_01v8_lvt L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
 * output mirror input cascode
 XOUT_DC gain bias_cpl gain_mid vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
 * output source
-XOUT_O out_mid gain rail vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
+XOUT_O out_mid gain rail vdd sky130_fd_pr__pfet_01v8_lvt L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
 * output cascode, keeps I_OSC flat over the ramp
 XOUT_OC iosc bias_cpl out_mid vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
 * Wake-up timer, charged to vdd in power-down and run down by a PTAT leg after enable.

@@ -88,7 +88,7 @@ def offset_ref(p):
     n.mos("OFF_LOAD", "nfet_01v8", "load", "en_b", "vss", "vss", 0.5, 0.5)
     for net, c in (("ota_out", 3), ("fb", 3), ("follow", 2), ("tail", 2), ("bias_cp", 2)):
         n.wire(net, c)
-    head = ["* offset reference, I_OFF = V_TH / R_off",
+    head = ["* offset reference, I_OFF = V_TH / R_off (typed out by spice/leaf/generators/offset_subtractor_gen.py with offset_subtractor.json)",
             ".subckt offset_ref vdd vss en_a vth ibias ioff"]
     return "\n".join(head + n.lines + [".ends"]) + "\n"
 
@@ -261,7 +261,7 @@ def trim_subtractor(p):
     for net, c in (("iptat", 3), ("ioff", 4), ("diff", 4), ("gain", 4), ("loop_x", 2),
                    ("loop_fb", 2), ("loop_a", 2), ("loop_b", 2), ("bias_cp", 3)):
         n.wire(net, c)
-    head = ["* trim subtractor, I_OSC = G (I_PTAT + I_CC - O I_OFF)",
+    head = ["* trim subtractor, I_OSC = G (I_PTAT + I_CC - O I_OFF) (typed out by spice/leaf/generators/offset_subtractor_gen.py with offset_subtractor.json)",
             ".subckt trim_subtractor vdd vss en_a iptat ioff tg0 tg1 tg2 tg3 tg4 tg5 tg6 "
             "to0 to1 to2 to3 to4 to5 iosc"]
     return "\n".join(head + n.lines + [".ends"]) + "\n"

@@ -25,7 +25,7 @@ mos("load_diode", K_LOAD, "mirror", "mirror", "vss", "vss", W_LOAD, L_LOAD)
 note("mirror load output")
 mos("load_out", K_LOAD, "stage1", "mirror", "vss", "vss", W_LOAD, L_LOAD)
 
-note("second stage, runs below the first stage current density so it trips a few mV early and offsets part of the comparator lag")
+note("Second stage at the current density of the first-stage load, so it trips at balance however little gain the first stage has at ff and 125 C.")
 for i in range(N_GAIN):
     mos(f"gain{i}", K_LOAD, GAIN_DRAIN, "stage1", "vss", "vss", W_GAIN, L_GAIN)
 if CASCODE:
@@ -105,7 +105,7 @@ if DUMMY:
     note("dummy driver pull-down")
     mos("dummy_drv_n", "n", "reset_n", "reset", "vss", "vss", 0.42, 0.15)
 
-note("reset switch")
+note("Reset switch, wide enough to empty the ramp within the short pulse at ff and 125 C.")
 mos("reset_switch", "n", "iosc", "reset", "vss", "vss", W_SW, 0.15)
 if DUMMY:
     note("half-size dummy takes back the channel charge of the switch")

@@ -29,7 +29,7 @@ def raw(line):
 exec(open(sys.argv[1]).read())
 exec(open(sys.argv[3]).read())
 
-out = ["* relax_osc: MIM ramp, two-stage comparator, timed reset and gated output",
+out = ["* relax_osc: MIM ramp, two-stage comparator, timed reset and gated output (typed out by spice/leaf/generators/relax_osc_gen.py from relax_osc_design.py and relax_osc_params.py)",
        f".subckt relax_osc {PINS}"]
 for kind, text in rows:
     out.append(f"* {text}" if kind == "*" else text)

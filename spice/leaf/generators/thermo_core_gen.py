@@ -14,9 +14,12 @@ P = dict(
     px_w=8, px_l=8, pxc_l=2, pk_n=3,
     ib_w=54,
     vcp_w=2, vcp_l=20, vcpn_w=16, vcpn_l=4,
-    ms_w=16, ms_l=4, pu_w=1, pu_l=16, clr_n=12, pk_w=9,
-    inj_w=1, inj_l=20, hold_n=16, injb_w=1, injb_l=20, csense=6,
-    out_src='ref', mpc_n=1, mpc_w=20, mpc_l=1, vcnp_w=2, vcn_w=1, vcn_l=20, vcnl_w=4, vcnl_l=4, sd_w=8, sd_l=2, pu_n=16, sc_w=0.42, sc_l=4, hdr_w=8, bl_n=0, sv_w=1, sv_l=4, su_vdd=0, lcas=1, lc_w=8,
+    ms_w=32, ms_l=4, pu_w=1, pu_l=16, clr_n=12, pk_w=9,
+    inj_w=1, inj_l=20, csense=4, sv_w=1, sv_l=4,
+    # start-up: bounded current, replicas and followers
+    bias_n=2, mn_w=4, cas_w=4, rep_w=6.7, rep_l=2, fr_w=16, fol_w=6.4, fd_w=1, fo_w=0.42, fo_l=4,
+    ps_w=1, nf_w=2, nr_w=10, fpk_w=1.4, frb_w=1, hold_w=0.84, hold_l=12,
+    out_src='ref', mpc_n=1, mpc_w=20, mpc_l=1, vcnp_w=2, vcn_w=1, vcn_l=20, vcnl_w=4, vcnl_l=4, hdr_w=8, lcas=1, lc_w=8,
 )
 
 def mos(kind, name, d, g, s, b, w, l, note):
@@ -25,9 +28,8 @@ def mos(kind, name, d, g, s, b, w, l, note):
            'nl': 'sky130_fd_pr__nfet_01v8_lvt', 'pl': 'sky130_fd_pr__pfet_01v8_lvt'}[kind]
     return [f"* {note}", f"X{name} {d} {g} {s} {b} {dev} L={l} W={w} nf=1 ad={a} as={a} pd={p} ps={p} mult=1 m=1"]
 
-def build(P, patch=None):
-    patch = patch or {}
-    L = ["* thermo_core: subthreshold PTAT core with peaking reference, start-up and power-down (typed out by a script, gen11.py)",
+def build(P):
+    L = ["* thermo_core: subthreshold PTAT core with peaking reference, start-up and power-down (typed out by spice/leaf/generators/thermo_core_gen.py with thermo_core.json)",
          ".subckt thermo_core vdd vss en_a iptat ibias_ref ibias_osc"]
     def n(*a): L.extend(mos('n', *a))
     def p(*a): L.extend(mos('p', *a))
@@ -126,49 +128,75 @@ def build(P, patch=None):
     nl('VcnLow', 'vcn_low', 'vcn_low', 'vss', 'vss', P['vcnl_w'], P['vcnl_l'], "wide diode lifts the cascode gate by its own V_GS")
     blank()
 
-    # start-up
-    inj = patch.get('inj', 'peak_b')
-    n('SuDn', 'sense', 'peak_b', 'sense_mid', 'vss', P['ms_w'], P['ms_l'], "senses I_REF, a copy of the peaking output")
-    n('SuDn2', 'sense_mid', 'peak_b', 'vss', 'vss', P['ms_w'], P['ms_l'], "second stack device cuts the hot leakage that would beat the ramp coupling")
-    p('SuPre', 'sense', 'en_a', 'vdd', 'vdd', 1, 0.5, "preset high in power-down so wake-up starts with a boost")
-    L.append("* keeps sense high while vdd ramps")
-    L.append(f"XSuCap vdd sense sky130_fd_pr__cap_mim_m3_1 w={P['csense']} l={P['csense']} mult=1 m=1")
-    pl('SuUp', 'sense', 'out_p', 'vdd', 'vdd', P['pu_w'], P['pu_l'], "pull-up, a copy of the loop output, wins when u and so I_REF are too small")
-    p('SuInvP', 'start_n', 'sense', 'vdd', 'vdd', 0.84, 1, "sense buffer")
-    n('SuInvN', 'start_n', 'sense', 'vss', 'vss', 0.42, 1, "sense buffer")
-    p('SuBufP', 'start', 'start_n', 'vdd', 'vdd', 0.84, 1, "sense buffer")
-    n('SuBufN', 'start', 'start_n', 'vss', 'vss', 0.42, 1, "sense buffer")
-    n('SuCas', 'vcp', 'start', 'cas_en', 'vss', 1, 2, "pulls the cascode bias down during the boost, its own bias is slow to fall from vdd")
-    n('SuCasEn', 'cas_en', 'en_a', 'vss', 'vss', 1, 0.5, "off in power-down")
+    # start-up sense and latch
     def stack(tag, top, out, gate, count, w, l, note):
         nodes = [top] + [f"{tag.lower()}_{i}" for i in range(1, count)] + [out]
         for i in range(count):
             p(f"{tag}{i}", nodes[i + 1], gate, nodes[i], 'vdd', w, l, note if i == 0 else "repeated stack unit")
-    stack('SuHold', 'vdd', 'sense', 'start_n', P['hold_n'], P['inj_w'], P['inj_l'], "threshold while injecting, so the sense latches once I_REF passes it")
+    n('SuDn', 'sense', 'peak_b', 'sense_mid', 'vss', P['ms_w'], P['ms_l'], "senses I_REF, a copy of the peaking output")
+    n('SuDn2', 'sense_mid', 'peak_b', 'vss', 'vss', P['ms_w'], P['ms_l'], "second stack device cuts the hot leakage that would beat the ramp coupling")
+    p('SuPre', 'sense', 'en_a', 'vdd', 'vdd', 1, 0.5, "preset high in power-down so wake-up starts with the start-up on")
+    L.append("* keeps sense high while vdd ramps")
+    L.append(f"XSuCap vdd sense sky130_fd_pr__cap_mim_m3_1 w={P['csense']} l={P['csense']} mult=1 m=1")
+    pl('SuUp', 'sense', 'out_p', 'vdd', 'vdd', P['pu_w'], P['pu_l'], "pull-up, a copy of the loop output, wins when u and so I_REF are too small")
+    pl('SuHold', 'hold_mid', 'replica_p', 'vdd', 'vdd', P['hold_w'], P['hold_l'], "sense threshold, a fraction of the start-up current")
+    p('SuHoldEn', 'sense', 'start_n', 'hold_mid', 'vdd', 1, 0.5, "threshold drops once started")
+    p('SuInvP', 'start_n', 'sense', 'vdd', 'vdd', 0.84, 1, "sense buffer")
+    n('SuInvN', 'start_n', 'sense', 'vss', 'vss', 0.42, 1, "sense buffer")
+    p('SuBufP', 'start', 'start_n', 'vdd', 'vdd', 0.84, 1, "sense buffer")
+    n('SuBufN', 'start', 'start_n', 'vss', 'vss', 0.42, 1, "sense buffer")
+    blank()
+
+    # bounded start-up current
+    stack('SuBias', 'vdd', 'start_bias', 'start_n', P['bias_n'], 1, 20, "long stack sets the start-up current within a factor of two over corners")
+    n('SuMn', 'start_bias', 'start_bias', 'vss', 'vss', P['mn_w'], 4, "start-up current mirror")
+    n('SuMnOff', 'start_bias', 'start_n', 'vss', 'vss', 0.42, 1, "off once started")
+    n('SuSk', 'follow_p', 'start_bias', 'vss', 'vss', P['mn_w'], 4, "replica branch sink")
+    n('SuCas', 'vcp', 'start_bias', 'vss', 'vss', P['cas_w'], 4, "holds the cascode bias up while I_REF is still small")
+    blank()
+
+    # PMOS replica and followers
+    pl('SuRep', 'replica_p', 'replica_p', 'vdd', 'vdd', P['rep_w'], P['rep_l'], "reference mirror replica at the final current density, short for a small gate")
+    pl('SuFr', 'follow_p', 'follow_p', 'replica_p', 'vdd', P['fr_w'], 1, "follower gate drop replica")
+    p('SuFrOff', 'follow_p', 'start', 'vdd', 'vdd', 0.42, 1, "off once started")
+    for net, w, l in [('ref_p', P['fol_w'], 1), ('d1_p', P['fd_w'], 1), ('d2_p', P['fd_w'], 1), ('out_p', P['fo_w'], P['fo_l'])]:
+        pl(f"SuFol_{net}", 'vss', 'follow_p', net, 'vdd', w, l,
+           "pulls ref_p down hard and stops near the replica level, so every mirror copy starts near its final value" if net == 'ref_p'
+           else "weak follower, the loop output sits above the replica level" if net == 'out_p' else "follower")
+    blank()
+
+    # NMOS replica and followers
+    pl('SuPs', 'replica_feed', 'replica_p', 'vdd', 'vdd', P['ps_w'], P['rep_l'], "NMOS replica feed")
+    p('SuPsEn', 'follow_n', 'start_n', 'replica_feed', 'vdd', 1, 0.5, "off once started")
+    n('SuNf', 'follow_n', 'follow_n', 'replica_n', 'vss', P['nf_w'], 1, "follower gate drop replica")
+    n('SuNr', 'replica_n', 'replica_n', 'vss', 'vss', P['nr_w'], P['rep_l'], "peaking output replica, short for a small gate")
+    n('SuNfOff', 'follow_n', 'start_n', 'vss', 'vss', 0.42, 1, "off once started")
+    n('SuFol_peak_b', 'vdd', 'follow_n', 'peak_b', 'vss', P['fpk_w'], 1, "charges the peaking output gates and fades near the replica level")
+    n('SuFol_rb_bot', 'vdd', 'follow_n', 'rb_bot', 'vss', P['frb_w'], 1, "follower")
+    blank()
+
+    # high-current clearing and peaking cascode lift
     p('SuClrEn', 'clr_top', 'en_b', 'vdd', 'vdd', 1, 0.5, "off in power-down")
     stack('SuClr', 'clr_top', 'rb_top', 'start_n', P['clr_n'], P['inj_w'], P['inj_l'], "injects into R_b so u clears the pair offset and the high-current state collapses")
-    p('SuEn', 'inj_top', 'en_b', 'vdd', 'vdd', 1, 0.5, "injector off in power-down")
-    p('SuVcn', 'vcn', 'start_n', 'inj_top', 'vdd', P['sv_w'], P['sv_l'], "lifts the peaking cascode gate while starting, its bias comes from I_REF")
-    for i in range(P['bl_n']):
-        a_ = 'peak_b' if i == 0 else f"subl_{i}"
-        b_ = 'vss' if i == P['bl_n'] - 1 else f"subl_{i+1}"
-        n(f"SuBl{i}", a_, 'start', b_, 'vss', 1, 20, "weak bleeder holds the zero state against hot leakage while starting, the injector overrides it" if i == 0 else "repeated stack unit")
-    p('SuInj', inj, 'start_n', 'inj_top', 'vdd', P['injb_w'], P['injb_l'], "injector charges the peaking output gates until I_REF is established")
+    p('SuEn', 'lift_top', 'en_b', 'vdd', 'vdd', 1, 0.5, "off in power-down")
+    p('SuVcn', 'vcn', 'start_n', 'lift_top', 'vdd', P['sv_w'], P['sv_l'], "lifts the peaking cascode gate while starting, its bias comes from I_REF")
+    blank()
 
     # power-down clamps
-    for net in ['rb_bot', 'tl_g1', 'tl_g3', 'tl_g5', 'tl_n2', 'tl_n4', 'peak_a', 'vcn']:
-        n(f"Pd_{net}", net, 'en_b', 'vss', 'vss', 0.42, 1, "power-down clamp to vss")
-    for net in ['ref_p', 'd1_p', 'd2_p', 'out_p', 'vcp']:
+    for net in ['rb_bot', 'tl_g1', 'tl_g3', 'tl_g5', 'tl_n2', 'tl_n4', 'peak_a', 'vcn', 'vcp']:
+        n(f"Pd_{net}", net, 'en_b', 'vss', 'vss', 0.42, 1,
+          "power-down clamp to vss, the cascodes then start fully on" if net == 'vcp' else "power-down clamp to vss")
+    for net in ['ref_p', 'd1_p', 'd2_p', 'out_p']:
         p(f"Pd_{net}", net, 'en_a', 'vdd', 'vdd', 0.42, 1, "power-down clamp to the switched supply")
     blank()
 
-    for net in ['ref_p', 'd1_p', 'd2_p', 'out_p', 'vcp', 'rb_top', 'rb_bot', 'tl_g1', 'tl_g3', 'tl_g5', 'peak_a', 'peak_b', 'sense', 'vddi']:
+    for net in ['ref_p', 'd1_p', 'd2_p', 'out_p', 'vcp', 'rb_top', 'rb_bot', 'tl_g1', 'tl_g3', 'tl_g5', 'peak_a', 'peak_b', 'sense', 'vddi', 'replica_p', 'follow_p', 'follow_n']:
         L.append("* wire load estimate")
         L.append(f"Cw_{net} {net} vss 2f")
     L.append(".ends")
     out = []
     for ln in L:
-        if ln.startswith('X') and not ln.startswith(('XEnP', 'XEnN') + (('XSu',) if P['su_vdd'] else ())):
+        if ln.startswith('X') and not ln.startswith(('XEnP', 'XEnN')):
             f = ln.split(' ')
             f = [('vddi' if t == 'vdd' else t) for t in f]
             ln = ' '.join(f)
@@ -181,6 +209,5 @@ def build(P, patch=None):
 if __name__ == '__main__':
     out = sys.argv[1]
     over = json.loads(sys.argv[2]) if len(sys.argv) > 2 else {}
-    patch = json.loads(sys.argv[3]) if len(sys.argv) > 3 else None
     Q = dict(P); Q.update(over)
-    open(out, 'w').write(build(Q, patch))
+    open(out, 'w').write(build(Q))
