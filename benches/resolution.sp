@@ -11,8 +11,9 @@ let lates = vector(34) * 0
 * The first run gets 40 us. Each later run gets thirteen periods of the one before, which is slower. The
 * first two periods are left out. A first edge later than two periods means that the operating point missed
 * the running state and the core had to start, which late_starts counts. A run with no eight periods in its
-* window is repeated with 70 us allowed for start-up. Results are kept in vectors made before the first run,
-* because a plain let inside the loop lands in that run's own plot.
+* window is repeated as a wake-up with en_a rising at 5 us, and its periods are taken after 70 us. Results
+* are kept in vectors made before the first run, because a plain let inside the loop lands in that run's own
+* plot.
 let window = 40u
 let k = 0
 while k < 34
@@ -27,9 +28,13 @@ while k < 34
   let lates[k] = first gt eight / 4
   if eight = 0
     let lates[k] = 1
+    alterparam en_start=0
+    reset
+    option temp = $&t
     tran 10n 100u
     let eight = 0
     meas tran eight trig v(osc) val=$&half td=70u rise=3 targ v(osc) val=$&half td=70u rise=11
+    alterparam en_start=1
   end
   let freqs[k] = 8 / eight
   let window = 13 * eight / 8 + 1u

@@ -33,18 +33,23 @@ def pins(gain_code, offset_code):
 def frequency_mhz(work, label, temp_c, gain_code, offset_code):
     """Eight oscillator periods of the front end, as in the resolution bench.
 
-    A run whose operating point missed the running state is repeated with a start-up allowance, and its
-    eight periods are taken after 70 us. Each window holds eleven periods at 0.3 MHz, which the lowest
-    gain code reaches at ss_cold and -10 C.
+    A run whose operating point missed the running state is repeated as a wake-up, with en_a rising at
+    5 us, and its eight periods are taken after 70 us. The core's start-up is armed only by power-down, so
+    from an operating point at rest with en_a high it would not start. Each window holds eleven periods at
+    0.3 MHz, which the lowest gain code reaches at ss_cold and -10 C.
     """
     try:
         return run_periods(work, label, temp_c, gain_code, offset_code, 40e-6, 0.0)
     except BenchError:
-        return run_periods(work, f"{label}_long", temp_c, gain_code, offset_code, 110e-6, 70e-6)
+        return run_periods(work, f"{label}_long", temp_c, gain_code, offset_code, 110e-6, 70e-6, enable_at=5e-6)
 
 
-def run_periods(work, label, temp_c, gain_code, offset_code, stop, delay):
+def run_periods(work, label, temp_c, gain_code, offset_code, stop, delay, enable_at=None):
     half = float(os.environ["SIGNOFF_VDD"]) / 2
+    if enable_at is None:
+        enable = "Ren vdd en_a 1k"
+    else:
+        enable = f"Ven en_src 0 pwl(0 0 {enable_at} 0 {enable_at + 2e-9} {{vdd}})\nRen en_src en_a 1k"
     deck = work / f"{label}.sp"
     deck.write_text(f"""* trim bench run {label}
 .include {os.environ['SIGNOFF_HEADER']}
@@ -56,7 +61,7 @@ def run_periods(work, label, temp_c, gain_code, offset_code, stop, delay):
 .option klu trtol=1
 .ic v(xafe.iosc)=0
 Vdd vdd 0 {{vdd}}
-Ren vdd en_a 1k
+{enable}
 xafe vdd 0 en_a vth osc tg0 tg1 tg2 tg3 tg4 tg5 tg6 to0 to1 to2 to3 to4 to5 thermo_afe
 xload osc 0 0 vdd vdd osc_load sky130_fd_sc_hd__buf_1
 .control

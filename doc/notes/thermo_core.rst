@@ -61,3 +61,12 @@ Cascode bias lifted by the switched supply
 Start-up latched on
    With the sense threshold close to the copy of the final I_REF, the core settled at twice its current with
    the followers on. The threshold is now well below that copy, and the sense pull-down is twice as wide.
+
+Rest state with en_a high
+   The start-up is armed by the sense node's preset in power-down, and its threshold is switched off once
+   started. From a DC operating point with en_a already high, the core can therefore rest at zero current with
+   the start-up released, and it stayed there for 110 us in a trim-bench run at tt and -10 C (lowest gain code,
+   ngspice in its hsa mode). An enable or a supply ramp always starts it. The trim and resolution benches now
+   repeat such a run as a wake-up, with en_a rising at 5 us. The fix in the circuit is a weak pull-up on the
+   sense node that re-arms the start-up whenever the peaking output carries no current, and it stands in
+   ``signoff/pending``.
