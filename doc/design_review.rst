@@ -22,7 +22,7 @@ Findings of the first review
      - The R·C corners scale the frequency by 0.77 (ss_cold) and 1.30 (ff_hot). With the gain trim ahead of
        the subtraction, the offset trim would have to follow it and cannot, leaving ±4.5 to ±5.4 C.
      - serious
-     - The gain trim (7 bits, 0.70 to 1.40) acts after the subtraction. The offset trim keeps ±20 C of T0.
+     - The gain trim (7 bits, 0.64 to 1.36 of the mid gain) acts after the subtraction. The offset trim keeps ±20 C of T0.
      - ``tests/test_trim.py`` (scaled by 0.77 and 1.34 trims within 0.7 C, 0.60 is refused). The trim bench
        (``trim_error``) at every corner. With a fixed gain leg of 170 units the word reached only 1.263 of
        the mid gain, and the part at ss_cold needed 1.285. The fixed leg is now 116 units (0.64 to 1.36 of mid).

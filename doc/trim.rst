@@ -29,19 +29,21 @@ Steps
    trim_offset and the predicted worst error. It refuses a part whose codes would fall outside the words'
    ranges, and a part whose count does not rise with temperature.
 
-A part file looks like this (counts are fine-range counts):
+A part file looks like this (counts are fine-range counts). These readings are those of the trim bench at
+ff_hot, from a ``signoff sim`` run of the present circuit, and ``trim.py`` gives trim_gain = 27 and
+trim_offset = 43 for them:
 
 .. code-block:: toml
 
    [[reading]]
    temp_c = -10.0
-   count = 1174
+   count = 1504
    [[reading]]
    temp_c = 100.0
-   count = 2266
+   count = 2875
    [legs]
-   gain = [1178, 1183, 1192, 1211, 1250, 1326, 1004]    # bit 0 to 6 flipped, at -10 C
-   offset = [1170, 1166, 1159, 1145, 1117, 1230]        # bit 0 to 5 flipped, at -10 C
+   gain = [1514, 1522, 1540, 1572, 1638, 1770, 972]     # bit 0 to 6 flipped, at -10 C
+   offset = [1493, 1484, 1464, 1429, 1357, 1795]        # bit 0 to 5 flipped, at -10 C
 
 An optional ``bow`` list of ``[temp_c, bow_c]`` pairs gives the design's own bow at mid codes (the reading error
 against its chord, from the sweep of the nominal design). With it, the fit takes the bow out of the two readings

@@ -18,9 +18,10 @@ T_HOT_C = 125.0
 SLOPE_MHZ_PER_C = 1.0 / 165.0
 
 # Nominal leg weights, used when a part's own legs were not read.
-# Gain: G = 0.70 + 0.70 * code / 127. Offset: each code moves T0 (about 150 K) by 0.63 C.
-GAIN_FIXED = 0.70
-GAIN_LSB = 0.70 / 127
+# Gain: G = (116 + code) / 180 of the mid gain, from the subtractor's fixed leg of 116 units and unit legs.
+# Offset: each code moves T0 (about 150 K) by 0.63 C.
+GAIN_FIXED = 116 / 180
+GAIN_LSB = 1 / 180
 OFFSET_LSB_OF_MID = 0.63 / 150.0
 
 
