@@ -73,8 +73,9 @@ Findings of the first review
    * - 10
      - The plan's CPU estimate came to 245 CPU-min, over the 30-minute aim on 8 cores.
      - serious
-     - A budget of 150 CPU-min. The fast conversion is timed first and conversion_fine starts first.
-     - The CPU time per bench of the last whole CI run, in the README's results.
+     - A budget of 150 CPU-min. The fast conversion is timed first.
+     - The time per bench of the last whole CI run, in the README's results. The CI runs over its budget,
+       which stands in ``signoff/pending``.
    * - 11
      - 1.5 % of I_PTAT spread needs very large gates, whose capacitance threatens the 10 us wake-up.
      - moderate

@@ -40,11 +40,13 @@ Fourth attempt
    state: I_PTAT moves by less than 0.03 % at tt from -40 to 125 C, and the core takes 0.1 nA in power-down
    at ff_hot.
 
-   The wakeup bench settles to 1 % in 12.5, 17.0 and 9.6 us (tt, ss_cold, ff_hot), and I_OSC stays within 0.2 %
-   of final from 16.3, 18.4 and 11.7 us after enable. The 1 us ramp leaves I_PTAT within 3.4, 1.4 and 0.15 %
-   of final 20 us after the ramp. At ss_cold the loop keeps rising while the sense node slews, so it is released
-   at about 1.5 times its final current and needs another 6 us to settle, and the subtractor alone needs
-   7.75 us. The 10 us row needs the core final within about 2 us of enable.
+   In the CI run of this revision the wakeup bench settles to 1 % in 17.1 us at ss_cold. Runs of the same
+   bench at tt and ff_hot, before the subtractor's last changes, gave 12.5 and 9.6 us, with I_OSC within
+   0.2 % of final from 16.3, 18.4 and 11.7 us after enable (tt, ss_cold, ff_hot). The 1 us ramp leaves I_PTAT
+   2.3 % above, 1.6 % above and 1.1 % below its final value 20 us after the ramp (tt, ss_cold, ff_hot, CI
+   run). At ss_cold the loop keeps rising while the sense node slews, so it is released at about 1.5 times
+   its final current and needs another 6 us to settle, and the subtractor alone needs 7.75 us. The 10 us row
+   needs the core final within about 2 us of enable.
 
 Precharge variant of the fourth attempt
    In a parallel block run the injector was replaced by replica-driven followers on ref_p and peak_b only,

@@ -25,55 +25,64 @@ subtractor straightens it and applies the trim, and a relaxation oscillator turn
 ## Results
 
 Every figure below is from the schematic (the leaves as netlisted by xschem, with estimated wire loads), run by
-`signoff` in the whole CI run of this revision unless the run column says otherwise. "sim" marks a figure
-from `signoff sim` of that one bench after its last change, because the bench changed after the CI run. Rows
-that miss stand in `signoff/pending`, and nothing here is signed off.
+`signoff` in the whole CI run of this revision (one `bash .ci/run` in a fresh clone with an empty HOME, 8
+cores). Rows that miss stand in `signoff/pending` with their figures, and nothing here is signed off.
 
-| Row | Limit | tt | ss_cold | ff_hot | Run |
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | conversion_time (enable to done, fast) | 450 us | 435.4 us | 435.4 us | 435.4 us | conversion |
-| conversion (count against own periods) | 2 counts | **16018** (count 16383) | 0.13 (count 150) | 1.70 (count 825) | conversion |
-| conversion_fine | 2 counts | **missed**, see pending | | | conversion_fine |
-| resolution_fast | 1 C | 0.53 C | 0.54 C | 0.32 C | resolution |
-| resolution_fine | 0.25 C | 0.13 C | 0.13 C | 0.08 C | resolution |
-| monotonic (least rise for 5 C, at 1.6 / 1.95 V) | 1 count | 11.4 / 5.4 | 9.3 / 9.4 | 14.4 / 15.7 | resolution |
-| nonlinearity δ of I_OSC | 2 % | 1.64 % | 1.33 % | **2.14 %** | sweep |
-| supply_shift | 1 C | 0.54 C | 0.55 C (sim) | 0.09 C | supply |
-| wakeup | 10 us | | **25.7 us** | | wakeup |
+| conversion (count against own periods) | 2 counts | 0.71 (count 361) | 0.73 (count 148) | 0.94 (count 804) | conversion |
+| conversion_fine | 2 counts | 0.88 (count 1446) | | | conversion_fine |
+| resolution_fast | 1 C | 0.44 C | 0.57 C | 0.33 C | resolution |
+| resolution_fine | 0.25 C | 0.11 C | 0.14 C | 0.08 C | resolution |
+| monotonic (least rise for 5 C, worst of 1.6, 1.8 and 1.95 V) | 1 count | 11.3 | 8.8 | 15.0 | resolution |
+| nonlinearity δ of I_OSC | 2 % | 1.22 % | 1.32 % | 1.65 % | sweep |
+| supply_shift | 1 C | 0.56 C | 0.54 C | 0.90 C | supply |
+| wakeup | 10 us | | **17.1 us** | | wakeup |
 | startup_1us | 1 | **0** | **0** | **0** | startup |
 | startup_1ms | 1 | 1 | 1 | 1 | startup |
-| untrimmed_spread (σ/mean, 30 seeds) | 2 % | 1.69 % (sim) | | | mismatch |
-| active_current | 25 uA | not measured, see below | | | active |
-| powerdown_current | 100 nA | | | 15.2 nA | powerdown |
-| stability (phase margin) | 45 deg | 75.6 deg (sim) | 73.5 deg (sim) | 80.1 deg (sim) | stability |
-| trim_error | 2.5 C | 2.46 C | **refused**: needs gain 1.285 of mid, word reaches 1.263 | **4.98 C** | trim |
+| untrimmed_spread (σ/mean, 30 seeds) | 2 % | 1.25 % | | | mismatch |
+| active_current | 25 uA | 16.5 uA (front end 11.0, controller 5.5) | | | active |
+| powerdown_current | 100 nA | | | 14.3 nA | powerdown |
+| stability (phase margin) | 45 deg | 75.6 deg | 73.5 deg | 80.1 deg | stability |
+| trim_error | 2.5 C | 1.05 C | 0.87 C | **4.27 C** | trim |
 | logic_bench, logic_reset | 0 | 0, 0 | | | logic |
 | model_error, model_agreement, flow rows | | not built | | | |
 
-The supply bench also prints the dead time and the OTA offset at both supply ends:
+The project's own rows, from the second review of the plan:
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| charged_enable_edges (edges 5 to 25 us after an enable from a charged capacitor) | at least 5 | 10 | 9 | 11 | charged_enable |
+| pair_offset_shift (I_PTAT change, ±2.5 mV pair offset) | 5 % | 1.17 % | 2.29 % | 0.30 % | pair_offset |
+| pair_offset_settle (wake-up of I_PTAT to 1 %, with that offset) | 20 us | 10.5 us | 13.5 us | 8.5 us | pair_offset |
+| trim_error_mismatch (five fixed seeds) | 2.5 C | 2.46 C (five seeds from 1.03 to 2.46 C) | | | trim |
+
+The supply bench also prints the dead time of the oscillator and the OTA offset at both supply ends:
 
 | Corner | t_d at 1.6 / 1.95 V | OTA offset at 1.6 / 1.95 V |
 |---|---|---|
-| tt | 4.43 / 3.89 ns | -1.68 / -1.60 mV |
-| ss_cold | 5.07 / 2.26 ns (sim) | -1.93 / -1.87 mV (sim) |
-| ff_hot | -10.3 / -9.3 ns | -1.75 / -1.53 mV |
+| tt | 12.8 / 12.1 ns | -1.68 / -1.60 mV |
+| ss_cold | 22.6 / 20.4 ns | -1.93 / -1.87 mV |
+| ff_hot | 3.9 / 3.2 ns | -1.75 / -1.53 mV |
 
-A negative t_d means that the comparator trips a few millivolts before vth, which its second stage is sized
-to do. In power-down at ff_hot the core takes 0.10 nA, the offset reference 0.21 nA, the subtractor 7.4 nA
-and the oscillator 7.5 nA.
+In power-down at ff_hot the core takes 0.10 nA, the offset reference 0.21 nA, the subtractor 6.7 nA and the
+oscillator 7.3 nA.
 
-The main misses have one cause, the core's slow wake-up (``doc/notes/core_wakeup.rst``). At tt the core is
-still starting when the controller checks for oscillator periods, so the conversion reads 16383 as the
-dead-oscillator rule requires. At ss_cold the core is up in time and the conversion reads within 0.13 counts
-of its own periods.
+The core's start-up places its large gates near their final levels from replicas of a bounded start-up
+current, so the controller finds the oscillator running when it checks, 12.8 to 25.6 us after enable, and the
+conversions read their own periods. The core still wakes too slowly for the 10 us row at ss_cold and for the
+1 us supply ramp (``doc/notes/core_wakeup.rst``, four recorded attempts). After a two-point trim the part at
+ff_hot reads 4.27 C off at 125 C, where I_OSC turns up and the trim model departs from the circuit
+(``doc/notes/curvature.rst``).
 
-The whole CI run of this revision (one `bash .ci/run` in a fresh clone, 8 cores) took 61 minutes of wall
-time in the spec check alone (3635 s), before the planted fault. The fine conversion ran into its 50-minute
-allowance and the transistor-level active-current bench into its allowance of that run (30 minutes, since
-raised to 90), so neither gave a figure there. A fast conversion takes about 20 CPU-minutes at one corner
-(19.5 minutes at tt in a `signoff sim` run), the resolution sweep about 6 minutes at each of its nine
-corner and supply points, and the trim bench about 4 minutes a corner. The CI therefore exceeds its budget of
-150 CPU-minutes, which stands in `signoff/pending`. The active current is not measured yet.
+The spec check of that CI run took 5500 s of wall time on 8 cores. The time of each bench, summed over its
+runs as the wall time of each run while the runs shared the cores, was: conversion_fine 79.5 minutes (one
+run), resolution 78.0 (nine corner and supply points), conversion 74.6 (three corners), trim 72.1 (three
+corners and five mismatch seeds), active 37.9, startup 11.3, supply 6.8, sweep 5.2, mismatch 1.9 (30 seeds),
+pair_offset 1.7, and under a minute each for charged_enable, wakeup, powerdown, stability and logic. That is
+about 370 CPU-minutes against the budget of 150, which stands in `signoff/pending`. The planted start-up
+fault ran after the spec check.
 
 ## Building and testing
 
