@@ -82,7 +82,7 @@ run), resolution 78.0 (nine corner and supply points), conversion 74.6 (three co
 corners and five mismatch seeds), active 37.9, startup 11.3, supply 6.8, sweep 5.2, mismatch 1.9 (30 seeds),
 pair_offset 1.7, and under a minute each for charged_enable, wakeup, powerdown, stability and logic. That is
 about 370 CPU-minutes against the budget of 150, which stands in `signoff/pending`. The planted start-up
-fault ran after the spec check.
+fault ran after the spec check, took 291 s and was caught, and the whole `make test` took 5803 s.
 
 ## Building and testing
 
