@@ -51,8 +51,8 @@ Early trip at ff and 125 C
    input pair balanced. At ff and 125 C the first stage's gain falls to about 5, and the trip moved 11 mV below
    vth. The effective ramp swing (ramp slope times period) was 0.4999 V at -40 and 27 C but 0.4892 V at 125 C,
    on an ideal charge current, which is about 2.3 C of the 4.98 C that the trim bench read high at 125 C at
-   ff_hot. The second-stage device is now
-   W = 0.55 um, at the load's density, so the stage trips at balance whatever the first stage's gain.
+   ff_hot. The second-stage device is now W = 0.55 um, at the load's density, so the stage trips at balance
+   whatever the first stage's gain.
 
 Ramp not emptied at 125 C
    The reset pulse shortens to about 2.4 ns at ff and 125 C, and the W = 2 um switch left the ramp 0.5 to

@@ -61,5 +61,6 @@ Output mirror ratio at 125 C
    At ff and 125 C the input cascode of the output mirror had 47 mV across it, so the mirror's input device
    sat about 90 mV nearer its source than the output device. The ratio rose by 0.35 % from -40 to 125 C and put
    an upturn on I_OSC at the hot end (local slope 12 % above average over 120 to 125 C). The mirror devices
-   are now L = 16 instead of 8, which takes δ at ff_hot from 1.88 to 1.60 % in the tight-tolerance deck of
-   ``doc/notes/curvature.rst``. We have not checked how much of the ratio error is left.
+   are now L = 16 instead of 8, which took δ at ff_hot from 1.88 to 1.60 % in a block run with a
+   tight-tolerance DC sweep. The sweep bench of the CI run gives 1.65 % at ff_hot on the present circuit. We
+   have not checked how much of the ratio error is left.
