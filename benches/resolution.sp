@@ -10,10 +10,9 @@ let half = @Vdd[dc] / 2
 let lates = vector(34) * 0
 * The first run gets 40 us. Each later run gets thirteen periods of the one before, which is slower. The
 * first two periods are left out. A first edge later than two periods means that the operating point missed
-* the running state and the core had to start, which late_starts counts. A run with no eight periods in its
-* window is repeated as a wake-up with en_a rising at 5 us, and its periods are taken after 70 us. Results
-* are kept in vectors made before the first run, because a plain let inside the loop lands in that run's own
-* plot.
+* the running state and the core had to start, so its periods are not settled. Such a run reads zero, which
+* fails every row of this bench, and late_starts counts them. Results are kept in vectors made before the
+* first run, because a plain let inside the loop lands in that run's own plot.
 let window = 40u
 let k = 0
 while k < 34
@@ -26,17 +25,7 @@ while k < 34
   meas tran first when v(osc)=$&half rise=1
   meas tran eight trig v(osc) val=$&half rise=3 targ v(osc) val=$&half rise=11
   let lates[k] = first gt eight / 4
-  if eight = 0
-    let lates[k] = 1
-    alterparam en_start=0
-    reset
-    option temp = $&t
-    tran 10n 100u
-    let eight = 0
-    meas tran eight trig v(osc) val=$&half td=70u rise=3 targ v(osc) val=$&half td=70u rise=11
-    alterparam en_start=1
-  end
-  let freqs[k] = 8 / eight
+  let freqs[k] = 8 / eight * (1 - lates[k])
   let window = 13 * eight / 8 + 1u
   let k = k + 1
 end

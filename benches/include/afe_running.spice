@@ -1,15 +1,3 @@
-* the analog front end already enabled, osc loaded by the controller's input cell
-* Each run starts from the operating point with the capacitor empty, which is the running state of the core,
-* and KLU with trtol=1 keeps every reset pulse resolved, so the periods do not depend on the step.
-.include $ROOT/spice/thermo_afe.spice
+* the analog front end already enabled, trim words at mid codes
 .include $ROOT/benches/include/afe_pins.spice
-.option klu trtol=1
-.ic v(xafe.iosc)=0
-Vdd vdd 0 {vdd}
-* en_a is high from the start. With en_start=0 it rises at 5 us instead, a wake-up: the core's start-up is
-* armed only by power-down, so an operating point at rest with en_a high would stay at rest.
-.param en_start=1
-Ven en_src 0 pwl(0 {vdd * en_start} 5u {vdd * en_start} 5.002u {vdd})
-Ren en_src en_a 1k
-xafe vdd 0 en_a vth osc tg0 tg1 tg2 tg3 tg4 tg5 tg6 to0 to1 to2 to3 to4 to5 thermo_afe
-xload osc 0 0 vdd vdd osc_load sky130_fd_sc_hd__buf_1
+.include $ROOT/benches/include/afe_front.spice

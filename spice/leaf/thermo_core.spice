@@ -1,4 +1,4 @@
-* thermo_core: subthreshold PTAT core with peaking reference, start-up and power-down (typed out by spice/leaf/generators/thermo_core_gen.py with thermo_core.json)
+* thermo_core: subthreshold PTAT core with peaking reference, start-up and power-down
 .subckt thermo_core vdd vss en_a iptat ibias_ref ibias_osc
 * enable inverter
 XEnP en_b en_a vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
@@ -53,16 +53,39 @@ XRefTlM0 reftl_mid ref_p vddi vddi sky130_fd_pr__pfet_01v8_lvt L=10 W=10 nf=1 ad
 * cascode
 XRefTlC0 tl_g5 vcp reftl_mid vddi sky130_fd_pr__pfet_01v8_lvt L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
 
-* R_b sets dV between D1 and D2
-XRb rb_top rb_bot vss sky130_fd_pr__res_high_po w=0.7 l=526 mult=1 m=1
+* R_b sets dV between D1 and D2, 13 segments of the unit that R_p shares
+XRb_0 rb_top rb_1 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
+XRb_1 rb_1 rb_2 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
+XRb_2 rb_2 rb_3 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
+XRb_3 rb_3 rb_4 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
+XRb_4 rb_4 rb_5 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
+XRb_5 rb_5 rb_6 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
+XRb_6 rb_6 rb_7 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
+XRb_7 rb_7 rb_8 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
+XRb_8 rb_8 rb_9 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
+XRb_9 rb_9 rb_10 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
+XRb_10 rb_10 rb_11 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
+XRb_11 rb_11 rb_12 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
+XRb_12 rb_12 rb_bot vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
 * diode under R_b
 XMb rb_bot rb_bot vss vss sky130_fd_pr__nfet_01v8 L=4 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 mult=1 m=1
-* pair device D1
-XD1 d1_c rb_bot vss vss sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1
-* pair device D2
-XD2 d2_c rb_top vss vss sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1
-* sinks 0.8 I_D1 so the subtractor stays positive under pair offset
-XD1Sub tl_n4 rb_bot vss vss sky130_fd_pr__nfet_01v8 L=4 W=6.4 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38 mult=1 m=1
+* pair device D1, five units interleaved with D2 and the sink
+XD1_0 d1_c rb_bot vss vss sky130_fd_pr__nfet_01v8 L=4 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 mult=1 m=1
+XD1_1 d1_c rb_bot vss vss sky130_fd_pr__nfet_01v8 L=4 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 mult=1 m=1
+XD1_2 d1_c rb_bot vss vss sky130_fd_pr__nfet_01v8 L=4 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 mult=1 m=1
+XD1_3 d1_c rb_bot vss vss sky130_fd_pr__nfet_01v8 L=4 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 mult=1 m=1
+XD1_4 d1_c rb_bot vss vss sky130_fd_pr__nfet_01v8 L=4 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 mult=1 m=1
+* pair device D2, five units
+XD2_0 d2_c rb_top vss vss sky130_fd_pr__nfet_01v8 L=4 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 mult=1 m=1
+XD2_1 d2_c rb_top vss vss sky130_fd_pr__nfet_01v8 L=4 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 mult=1 m=1
+XD2_2 d2_c rb_top vss vss sky130_fd_pr__nfet_01v8 L=4 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 mult=1 m=1
+XD2_3 d2_c rb_top vss vss sky130_fd_pr__nfet_01v8 L=4 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 mult=1 m=1
+XD2_4 d2_c rb_top vss vss sky130_fd_pr__nfet_01v8 L=4 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 mult=1 m=1
+* sinks 0.8 I_D1 so the subtractor stays positive under pair offset, four units
+XD1Sub_0 tl_n4 rb_bot vss vss sky130_fd_pr__nfet_01v8 L=4 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 mult=1 m=1
+XD1Sub_1 tl_n4 rb_bot vss vss sky130_fd_pr__nfet_01v8 L=4 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 mult=1 m=1
+XD1Sub_2 tl_n4 rb_bot vss vss sky130_fd_pr__nfet_01v8 L=4 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 mult=1 m=1
+XD1Sub_3 tl_n4 rb_bot vss vss sky130_fd_pr__nfet_01v8 L=4 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 mult=1 m=1
 * ibias_ref sink
 XIbRef ibias_ref rb_bot vss vss sky130_fd_pr__nfet_01v8 L=4 W=54 nf=1 ad=15.66 as=15.66 pd=108.58 ps=108.58 mult=1 m=1
 * ibias_osc sink
@@ -144,8 +167,27 @@ XPkM2 pk_mid out_p vddi vddi sky130_fd_pr__pfet_01v8_lvt L=8 W=9 nf=1 ad=2.61 as
 * cascode
 XPkC2 peak_a vcp pk_mid vddi sky130_fd_pr__pfet_01v8_lvt L=1 W=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 mult=1 m=1
 
-* R_p is the same kind as R_b so the loop equations hold no temperature
-XRp peak_a peak_b vss sky130_fd_pr__res_high_po w=0.7 l=806 mult=1 m=1
+* R_p, 20 segments of the R_b unit, so the loop equations hold no temperature
+XRp_0 peak_a rp_1 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
+XRp_1 rp_1 rp_2 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
+XRp_2 rp_2 rp_3 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
+XRp_3 rp_3 rp_4 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
+XRp_4 rp_4 rp_5 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
+XRp_5 rp_5 rp_6 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
+XRp_6 rp_6 rp_7 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
+XRp_7 rp_7 rp_8 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
+XRp_8 rp_8 rp_9 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
+XRp_9 rp_9 rp_10 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
+XRp_10 rp_10 rp_11 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
+XRp_11 rp_11 rp_12 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
+XRp_12 rp_12 rp_13 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
+XRp_13 rp_13 rp_14 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
+XRp_14 rp_14 rp_15 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
+XRp_15 rp_15 rp_16 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
+XRp_16 rp_16 rp_17 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
+XRp_17 rp_17 rp_18 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
+XRp_18 rp_18 rp_19 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
+XRp_19 rp_19 peak_b vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
 * peaking input device
 XMp1 peak_b peak_a vss vss sky130_fd_pr__nfet_01v8 L=10 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=1 m=1
 * peaking output, five units of Mp1 with R_p put the loop on the peak
