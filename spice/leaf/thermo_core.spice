@@ -54,19 +54,19 @@ XRefTlM0 reftl_mid ref_p vddi vddi sky130_fd_pr__pfet_01v8_lvt L=10 W=10 nf=1 ad
 XRefTlC0 tl_g5 vcp reftl_mid vddi sky130_fd_pr__pfet_01v8_lvt L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
 
 * R_b sets dV between D1 and D2, 13 segments of the unit that R_p shares
-XRb_0 rb_top rb_1 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
-XRb_1 rb_1 rb_2 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
-XRb_2 rb_2 rb_3 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
-XRb_3 rb_3 rb_4 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
-XRb_4 rb_4 rb_5 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
-XRb_5 rb_5 rb_6 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
-XRb_6 rb_6 rb_7 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
-XRb_7 rb_7 rb_8 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
-XRb_8 rb_8 rb_9 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
-XRb_9 rb_9 rb_10 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
-XRb_10 rb_10 rb_11 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
-XRb_11 rb_11 rb_12 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
-XRb_12 rb_12 rb_bot vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
+XRb_0 rb_top rb_1 vss sky130_fd_pr__res_high_po w=0.69 l=38.85 mult=1 m=1
+XRb_1 rb_1 rb_2 vss sky130_fd_pr__res_high_po w=0.69 l=38.85 mult=1 m=1
+XRb_2 rb_2 rb_3 vss sky130_fd_pr__res_high_po w=0.69 l=38.85 mult=1 m=1
+XRb_3 rb_3 rb_4 vss sky130_fd_pr__res_high_po w=0.69 l=38.85 mult=1 m=1
+XRb_4 rb_4 rb_5 vss sky130_fd_pr__res_high_po w=0.69 l=38.85 mult=1 m=1
+XRb_5 rb_5 rb_6 vss sky130_fd_pr__res_high_po w=0.69 l=38.85 mult=1 m=1
+XRb_6 rb_6 rb_7 vss sky130_fd_pr__res_high_po w=0.69 l=38.85 mult=1 m=1
+XRb_7 rb_7 rb_8 vss sky130_fd_pr__res_high_po w=0.69 l=38.85 mult=1 m=1
+XRb_8 rb_8 rb_9 vss sky130_fd_pr__res_high_po w=0.69 l=38.85 mult=1 m=1
+XRb_9 rb_9 rb_10 vss sky130_fd_pr__res_high_po w=0.69 l=38.85 mult=1 m=1
+XRb_10 rb_10 rb_11 vss sky130_fd_pr__res_high_po w=0.69 l=38.85 mult=1 m=1
+XRb_11 rb_11 rb_12 vss sky130_fd_pr__res_high_po w=0.69 l=38.85 mult=1 m=1
+XRb_12 rb_12 rb_bot vss sky130_fd_pr__res_high_po w=0.69 l=38.85 mult=1 m=1
 * diode under R_b
 XMb rb_bot rb_bot vss vss sky130_fd_pr__nfet_01v8 L=4 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 mult=1 m=1
 * pair device D1, five units interleaved with D2 and the sink
@@ -168,26 +168,26 @@ XPkM2 pk_mid out_p vddi vddi sky130_fd_pr__pfet_01v8_lvt L=8 W=9 nf=1 ad=2.61 as
 XPkC2 peak_a vcp pk_mid vddi sky130_fd_pr__pfet_01v8_lvt L=1 W=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 mult=1 m=1
 
 * R_p, 20 segments of the R_b unit, so the loop equations hold no temperature
-XRp_0 peak_a rp_1 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
-XRp_1 rp_1 rp_2 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
-XRp_2 rp_2 rp_3 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
-XRp_3 rp_3 rp_4 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
-XRp_4 rp_4 rp_5 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
-XRp_5 rp_5 rp_6 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
-XRp_6 rp_6 rp_7 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
-XRp_7 rp_7 rp_8 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
-XRp_8 rp_8 rp_9 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
-XRp_9 rp_9 rp_10 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
-XRp_10 rp_10 rp_11 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
-XRp_11 rp_11 rp_12 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
-XRp_12 rp_12 rp_13 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
-XRp_13 rp_13 rp_14 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
-XRp_14 rp_14 rp_15 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
-XRp_15 rp_15 rp_16 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
-XRp_16 rp_16 rp_17 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
-XRp_17 rp_17 rp_18 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
-XRp_18 rp_18 rp_19 vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
-XRp_19 rp_19 peak_b vss sky130_fd_pr__res_high_po w=0.69 l=40.46 mult=1 m=1
+XRp_0 peak_a rp_1 vss sky130_fd_pr__res_high_po w=0.69 l=38.85 mult=1 m=1
+XRp_1 rp_1 rp_2 vss sky130_fd_pr__res_high_po w=0.69 l=38.85 mult=1 m=1
+XRp_2 rp_2 rp_3 vss sky130_fd_pr__res_high_po w=0.69 l=38.85 mult=1 m=1
+XRp_3 rp_3 rp_4 vss sky130_fd_pr__res_high_po w=0.69 l=38.85 mult=1 m=1
+XRp_4 rp_4 rp_5 vss sky130_fd_pr__res_high_po w=0.69 l=38.85 mult=1 m=1
+XRp_5 rp_5 rp_6 vss sky130_fd_pr__res_high_po w=0.69 l=38.85 mult=1 m=1
+XRp_6 rp_6 rp_7 vss sky130_fd_pr__res_high_po w=0.69 l=38.85 mult=1 m=1
+XRp_7 rp_7 rp_8 vss sky130_fd_pr__res_high_po w=0.69 l=38.85 mult=1 m=1
+XRp_8 rp_8 rp_9 vss sky130_fd_pr__res_high_po w=0.69 l=38.85 mult=1 m=1
+XRp_9 rp_9 rp_10 vss sky130_fd_pr__res_high_po w=0.69 l=38.85 mult=1 m=1
+XRp_10 rp_10 rp_11 vss sky130_fd_pr__res_high_po w=0.69 l=38.85 mult=1 m=1
+XRp_11 rp_11 rp_12 vss sky130_fd_pr__res_high_po w=0.69 l=38.85 mult=1 m=1
+XRp_12 rp_12 rp_13 vss sky130_fd_pr__res_high_po w=0.69 l=38.85 mult=1 m=1
+XRp_13 rp_13 rp_14 vss sky130_fd_pr__res_high_po w=0.69 l=38.85 mult=1 m=1
+XRp_14 rp_14 rp_15 vss sky130_fd_pr__res_high_po w=0.69 l=38.85 mult=1 m=1
+XRp_15 rp_15 rp_16 vss sky130_fd_pr__res_high_po w=0.69 l=38.85 mult=1 m=1
+XRp_16 rp_16 rp_17 vss sky130_fd_pr__res_high_po w=0.69 l=38.85 mult=1 m=1
+XRp_17 rp_17 rp_18 vss sky130_fd_pr__res_high_po w=0.69 l=38.85 mult=1 m=1
+XRp_18 rp_18 rp_19 vss sky130_fd_pr__res_high_po w=0.69 l=38.85 mult=1 m=1
+XRp_19 rp_19 peak_b vss sky130_fd_pr__res_high_po w=0.69 l=38.85 mult=1 m=1
 * peaking input device
 XMp1 peak_b peak_a vss vss sky130_fd_pr__nfet_01v8 L=10 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=1 m=1
 * peaking output, five units of Mp1 with R_p put the loop on the peak
@@ -276,6 +276,27 @@ XSuNfOff follow_n start_n vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1
 XSuFol_peak_b vddi follow_n peak_b vss sky130_fd_pr__nfet_01v8 L=1 W=1.4 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 mult=1 m=1
 * follower
 XSuFol_rb_bot vddi follow_n rb_bot vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+
+* rest current, a long stack with its gate at vss, 80 to 250 nA over corners
+XSuRest0 surest_1 vss vddi vddi sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+* repeated stack unit
+XSuRest1 surest_2 vss surest_1 vddi sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+* repeated stack unit
+XSuRest2 surest_3 vss surest_2 vddi sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+* repeated stack unit
+XSuRest3 surest_4 vss surest_3 vddi sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+* repeated stack unit
+XSuRest4 surest_5 vss surest_4 vddi sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+* repeated stack unit
+XSuRest5 rest_g vss surest_5 vddi sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+* rest current diode
+XSuRestD rest_g rest_g vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1
+* pulls idle down with about 1/40 of the rest current
+XSuRestN idle rest_g vss vss sky130_fd_pr__nfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+* a fifth of an I_REF unit holds idle high while the core runs, five times the pull-down
+XSuRestP idle ref_p vddi vddi sky130_fd_pr__pfet_01v8_lvt L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+* re-arms the start-up whenever the peaking output carries no current
+XSuArm sense idle vddi vddi sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 
 * off in power-down
 XSuClrEn clr_top en_b vddi vddi sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
@@ -369,4 +390,6 @@ Cw_replica_p replica_p vss 2f
 Cw_follow_p follow_p vss 2f
 * wire load estimate
 Cw_follow_n follow_n vss 2f
+* wire load estimate
+Cw_idle idle vss 2f
 .ends
