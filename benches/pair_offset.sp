@@ -1,6 +1,7 @@
 * fosse-thermo wake-up with a three-sigma offset of the D1/D2 pair, both signs
-* The offset is added to D2's threshold (0.84 mV sigma for the pair, so 2.5 mV). An offset against dV can hold
-* the core in a high-current state, so each run must settle to a current near the one without offset.
+* The offset is added to the threshold of every D2 unit (0.84 mV sigma for the pair, so 2.5 mV). An offset
+* against dV can hold the core in a high-current state, so each run must settle to a current near the one
+* without offset. The units are altered by name, and a name that is missing stops the run.
 .option method=gear
 .include $ROOT/benches/include/held_output.spice
 .param t_en=10u
@@ -11,7 +12,7 @@ Ren en_src en_a 1k
 .control
 set num_threads=1
 save i(Viptat)
-let vt0 = @m.xcore.xd2.msky130_fd_pr__nfet_01v8[delvto]
+let vt0 = @m.xcore.xd2_0.msky130_fd_pr__nfet_01v8[delvto]
 let results = vector(3)
 let settles = vector(3)
 let shifts = vector(3)
@@ -20,7 +21,10 @@ let shifts[2] = -2.5e-3
 let k = 0
 while k < 3
   let v = vt0 + shifts[k]
-  alter @m.xcore.xd2.msky130_fd_pr__nfet_01v8[delvto] = $&v
+  foreach unit m.xcore.xd2_0.msky130_fd_pr__nfet_01v8 m.xcore.xd2_1.msky130_fd_pr__nfet_01v8
++ m.xcore.xd2_2.msky130_fd_pr__nfet_01v8 m.xcore.xd2_3.msky130_fd_pr__nfet_01v8 m.xcore.xd2_4.msky130_fd_pr__nfet_01v8
+    alter $unit delvto = $&v
+  end
   tran 10n 70u
   meas tran i_final avg i(Viptat) from=60u to=70u
   let error = abs(i(Viptat) / i_final - 1)

@@ -63,10 +63,33 @@ Start-up latched on
    the followers on. The threshold is now well below that copy, and the sense pull-down is twice as wide.
 
 Rest state with en_a high
-   The start-up is armed by the sense node's preset in power-down, and its threshold is switched off once
-   started. From a DC operating point with en_a already high, the core can therefore rest at zero current with
-   the start-up released, and it stayed there for 110 us in a trim-bench run at tt and -10 C (lowest gain code,
-   ngspice in its hsa mode). An enable or a supply ramp always starts it. The trim and resolution benches now
-   repeat such a run as a wake-up, with en_a rising at 5 us. The fix in the circuit is a weak pull-up on the
-   sense node that re-arms the start-up whenever the peaking output carries no current, and it stands in
-   ``signoff/pending``.
+   The start-up was armed only by the sense node's preset in power-down, and its threshold is switched off
+   once started. From a DC operating point with en_a already high, the core could therefore rest at zero
+   current with the start-up released. It stayed there for 110 us in a trim-bench run at tt and -10 C, and
+   the core_start bench, forced into that state by .ic, rested at 17 pA at tt and 7 pA at ss_cold for
+   100 us. At ff_hot leakage started it after 86 us. The benches had repeated such a run as a wake-up.
+
+   A rest current now re-arms the start-up. A stack of six pfets (W = 1, L = 20, gates at vss) sets 80 to
+   250 nA over corners into an nfet diode, and a copy of about 1/24 (3.0, 7.3 and 11.2 nA at ss_cold, tt and
+   ff_hot) pulls the node idle down. A fifth of an I_REF mirror unit (14.5, 19.4 and 29.6 nA) pulls idle up
+   while the core runs, so idle sits within 30 mV of the rail and the arming switch is off. With no current in the peaking output, idle falls and a small pfet pulls the sense node
+   high, which starts the core as an enable does. The core_start bench now starts from the zero-current state
+   in 11.5, 16.0 and 8.2 us (tt, ss_cold, ff_hot, schematic) and settles at the same I_PTAT as after an
+   enable, and the enable runs are unchanged to within 1 us. The stack adds 0.08 to 0.25 uA to the supply
+   current. The currents are from operating points of the core alone at each corner.
+
+Resistor segments for the drawn core
+   Magic's res_high_po cells come only in fixed widths, so R_b and R_p moved from w = 0.7 to 0.69 and into
+   equal segments, 13 for R_b and 20 for R_p, as they are drawn. At the first segment length (40.46 um, the
+   old R_b in 13 pieces) the 0.69 width and the twelve extra heads left R_b 4 % high, I_OSC at ss_cold fell
+   10 % and the wake-up at ss_cold grew from 17.1 to 20.0 us. The segment is now 38.85 um, which gives the old
+   R_b at 27 C with its heads. R_p is then 0.47 % above 1.5312 R_b, a ratio that holds over temperature, and
+   the heads, which have no temperature coefficient, are 2.2 % of each resistor.
+
+Sizing
+   The loop sets I_PTAT = (ηkT / qR_b) · u / (2 sinh u) with u = ΔV / ηV_T fixed by R_p / R_b and the
+   peaking device ratio (five Mp2 units to one Mp1). R_b = 245 kOhm puts I_REF near 195 nA at tt, and iptat
+   is 2.5 I_REF from five of the ten I_REF mirror units (W = 10, L = 10). The mirror and pair units are long
+   for mismatch: the budget is 0.8 % of I_PTAT from the pair and 0.6 % from the mirrors (σ over mean), and
+   the pair's threshold mismatch enters as σ(ΔV_T) / ΔV with ΔV near 40 mV. The 0.8 I_D1 sink is four of the
+   five D1 units' size, so I_D2 minus the sink stays positive under three sigma of pair offset.

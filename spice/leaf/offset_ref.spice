@@ -1,4 +1,4 @@
-* offset reference, I_OFF = V_TH / R_off (typed out by spice/leaf/generators/offset_subtractor_gen.py with offset_subtractor.json)
+* offset reference, I_OFF = V_TH / R_off
 .subckt offset_ref vdd vss en_a vth ibias ioff
 * enable complement
 XEN_P en_b en_a vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
