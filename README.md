@@ -98,12 +98,19 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 
 ## Design
 
-The leaves are xschem schematics in `xschem/`, typed out by `xschem/typeout.py` from the device lists in
-`spice/leaf/`, which hold the reason for each size beside the device. The device lists themselves were typed
-out by the design scripts in `spice/leaf/generators/`, which are committed with the parameters that made them. `make` netlists them into `build/`.
+The leaf SPICE in `spice/leaf/` is the edited source of each leaf, with the reason for each size beside the
+device, and the sizing equations are in the leaves' notes in `doc/notes/`. `xschem/typeout.py` types each leaf
+out as an xschem schematic in `xschem/`, and `make` netlists the schematics into `build/`.
 `spice/thermo_afe.spice` wires the four leaves together, and `spice/fosse_thermo.spice` adds the controller,
 which runs in Icarus through ngspice's d_cosim in the whole-circuit benches. `rtl/thermo_ctrl.sv` is the
 controller, and `rtl/synth.tcl` maps it onto sky130_fd_sc_hd for the transistor-level active-current bench.
+
+The core's output iptat is 2.5 times I_REF, from five units of the I_REF mirror, and not a copy of the
+translinear cell's output. At the loop's operating point both are ηkT/qR_b times a fixed factor, so they follow
+the same law, and the I_REF mirror is larger and faster than a copy of the 28 nA translinear output would be.
+A ×15 mirror from that output had a time constant of about 11 us and about 1 % of mismatch a device in block
+runs (``doc/notes/thermo_core.rst``). The core's start-up re-arms whenever the peaking output carries no
+current while en_a is high, so the core starts from any zero-current state, not only after a power-down.
 
 | Port | Direction | Description |
 |---|---|---|
