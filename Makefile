@@ -15,11 +15,11 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists conversion test pytest signoff clean
+.PHONY: all netlists layout conversion test pytest signoff clean
 .DELETE_ON_ERROR:
 .PRECIOUS: xschem/%.sch
 
-all: netlists conversion
+all: netlists layout conversion
 
 netlists: $(NETLISTS) build/offset_ref_open.spice build/thermo_ctrl.vvp build/thermo_ctrl_cells.spice
 
@@ -45,13 +45,23 @@ build/synth/thermo_ctrl.json: rtl/thermo_ctrl.sv rtl/synth.tcl
 build/thermo_ctrl_cells.spice: build/synth/thermo_ctrl.json scripts/cells_netlist.py
 	$(PYTHON) scripts/cells_netlist.py $< --top thermo_ctrl --subckt thermo_ctrl_cells -o $@
 
+layout: build/layout/thermo_core.gds
+
+# Magic falls back to its prompt after a script error, so it reads no stdin, and only a written GDS counts
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*.log; echo "magic wrote no $@"; exit 1; }
+	@grep -h " cells, " build/layout/$*.log
+
 conversion: netlists
 	$(SIGNOFF) sim signoff/fosse_thermo.toml conversion --corner tt
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@for config in $(CONFIGS); do echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config || exit 1; done
 
 test: pytest signoff
