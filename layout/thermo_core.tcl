@@ -207,9 +207,9 @@ set devices {
 # Floor plan, bottom to top
 # Matched rows are common-centroid. A Dum entry may repeat, every other name is placed once.
 set rows {
-    resistors {DumRes XRp_0 XRp_1 XRb_0 XRp_2 XRb_1 XRp_3 XRb_2 XRp_4 XRp_5 XRb_3 XRp_6 XRb_4 XRp_7 XRp_8 XRb_5
-               XRb_6 XRp_9 XRp_10 XRb_7 XRb_8 XRp_11 XRp_12 XRb_9 XRp_13 XRb_10 XRp_14 XRp_15 XRb_11 XRp_16 XRb_12
-               XRp_17 XRp_18 XRp_19 DumRes XCc2 XCc4 XSuCap}
+    resistors {DumRes XRp_0 XRb_0 XRp_1 XRp_2 XRb_1 XRp_3 XRp_4 XRb_2 XRp_5 XRb_3 XRp_6 XRp_7 XRb_4 XRp_8 XRp_9
+               XRb_5 XRb_6 XRb_7 XRp_10 XRp_11 XRb_8 XRp_12 XRp_13 XRb_9 XRp_14 XRb_10 XRp_15 XRp_16 XRb_11 XRp_17
+               XRp_18 XRb_12 XRp_19 DumRes XCc2 XCc4 XSuCap}
     pair      {DumPair XD1Sub_0 XD2_0 XD1Sub_1 XD1_0 XD1_1 XD2_1 XD1_2 DumPair XD2_2 XD1_3 XD2_3 XD2_4 XD1Sub_2
                XD1_4 XD1Sub_3 DumPair}
     sinks     {XIbRefa XIbOsca XIbRefb XIbOscb XIbRefc XIbOscc XMba XMbb XVcpNa XMbc XVcpNb XMbd XMbe

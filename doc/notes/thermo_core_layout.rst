@@ -1,0 +1,99 @@
+Layout of thermo_core
+=====================
+
+The core is drawn by ``layout/thermo_core.tcl``, a Magic script that places the kit's own device cells
+(sky130_fd_pr__nfet_01v8, the lvt and pfet variants, res_high_po_0p69 and cap_mim_m3_1) and joins them with
+straight wires. ``make layout`` runs it and writes ``build/layout/thermo_core.gds``, which is what
+``signoff/thermo_core.toml`` checks. The picture in ``doc/thermo_core_layout.png`` is made from that GDS by
+``doc/thermo_core_layout.py``.
+
+How it is drawn
+---------------
+
+Every device is a line of the table at the top of the script, with its model, W, L, the number of pieces it
+is drawn in, and its nets in the schematic's order. A device of the schematic that is already split into
+units (XD2_0 to XD2_4, XRb_0 to XRb_12) keeps its units and their names. A large single device is drawn in
+equal pieces of W / pieces with a letter added to its name, so XIbRef becomes XIbRefa to XIbReff at W = 9.
+LVS merges the pieces back into one device.
+
+Below the table, each row of the floor plan lists its cells from left to right, and the rows are stacked from
+the bottom up. Under every row runs a channel with one horizontal metal3 track for each net that the row
+uses. Each pin drops straight down to its net's track on metal2 (the MIM plates on metal4), and a net that
+meets in more than one channel gets a vertical metal4 spine to the right of the rows. The resistor row also
+has a channel above it, and every second segment of a series chain is drawn upside down, so that both ends of
+every inner node of R_b and R_p land in the same channel.
+
+A MOS pin is taken at the centre of its diffusion contact strip (source on the left, drain on the right), at
+the centre of the lower gate contact, and at the middle of the guard ring's left side, which carries metal1
+(viagl = 100). Every pfet sits in its own n-well inside its guard ring, so XEnP and XHdr (body vdd) are apart
+from the vddi wells by the 1.4 um gap between cells. The ports are labelled on the tops of their spines, and
+every other net on its first track.
+
+To re-size the core, edit the table. To add a device, add its line to the table and its name to a row,
+normally one of the start-up rows. The script stops with "... is in no row" if a device of the table is not
+placed, so that a device is never dropped silently.
+
+Rows and matching
+-----------------
+
+======================  ====================================================================================
+Row                     Contents
+======================  ====================================================================================
+resistors               R_b and R_p, 33 segments of W = 0.69, L = 40.46 um, interleaved and mirror-symmetric
+                        about the centre segment, with a dummy segment at each side, then XCc2, XCc4, XSuCap
+pair                    XD1, XD2 and XD1Sub units in 15 places with a common centroid, a dummy at each end and
+                        one in the centre
+sinks                   XIbRef, XIbOsc (6 × W = 9), XMb (5 × W = 8), XVcpN (2 × W = 8)
+peaking                 XMp1 and XMp2_0 to XMp2_4 in halves of W = 10, L = 10, mirror-symmetric, dummies
+loop                    XM1 to XM6 in halves of W = 8, pairs side by side, mirror-symmetric about the centre
+tails                   loop tails, cascodes XM6c, XD1c, XD2c, XMpC0, and the cascode bias diodes
+reference               the I_REF mirror in L = 10 units with dummies (order Rb In Out Out Tl Out Vcn Out Out In Rb)
+refcasc                 the cascodes of the reference row in the same order, and XVcp
+mirrors                 the D1 and D2 mirrors in halves of W = 4, L = 8, mirror-symmetric, dummies
+mircasc, loopout        their cascodes, the loop output mirror and the peaking reference legs
+startn, powerdown,      start-up, power-down switches and the enable inverter, outside the matched arrays
+startp, stack1, stack2
+======================  ====================================================================================
+
+Two legs of the reference array are off its centre by one unit: the translinear feed (XRefTlM0) and the
+cascode bias leg (XVcnM0). Each is a single unit, and only one unit can sit on the centre of a row. XVcnM0 is
+also narrower than the others (W = 2), because the schematic gives that leg W = 2 at L = 10.
+
+The layout measures 230.1 × 382.8 um (88,100 um²), of which the metal4 spines take a strip about 45 um wide
+at the right. It holds 237 cells, 224 devices and 13 dummies.
+
+Extracted device names
+----------------------
+
+``signoff extract`` flattens the GDS and numbers every device X0, X1 and so on in the order that Magic lists
+them, so neither the instance names of the script nor a gate label reaches the netlist. A bench that alters a
+unit must either run with ``--schematic``, where the D2 units are ``@m.xcore.xd2_0.msky130_fd_pr__nfet_01v8``
+to ``xd2_4``, or find the units in ``build/extracted/thermo_core.spice`` by their nets. The D2 units are the
+five sky130_fd_pr__nfet_01v8 lines with drain d2_c and gate rb_top. Their numbers change whenever the layout
+changes.
+
+Failures met on the way
+-----------------------
+
+Open resistor ends
+   The first LVS run found all 35 resistor segments unconnected. The resistor pins were given as metal2, so
+   no via1 was drawn onto the segment's metal1 head. They are metal1 pins now.
+
+Magic refused a cell on top of an equal one
+   XCc4 has the same parameters as XCc2, so the kit's generator gave it the same cell, and Magic will not
+   place a cell on an exact copy of itself at the same spot. Every cell is now generated at its own spot
+   below the layout and moved into its row afterwards.
+
+MIM plate too close to channel metal3
+   Magic (capm.11, 1.34 um) and the KLayout deck (capm.2b_a, 1.2 um) found the channel tracks too close to the
+   bottom plates of XCc2, XCc4 and XSuCap. A row that holds a MIM gets 1 um more clearance above and below.
+
+Wire load estimates in the schematic
+   The lvs check refuses the schematic as long as ``spice/leaf/thermo_core.spice`` holds its 17 estimated
+   wire loads (Cw_ref_p to Cw_follow_n, 2 fF each), because an ideal capacitor can't be drawn. With those
+   lines taken out of a copy of the netlist, LVS matches, and the planted fault mirror_unit_open is caught
+   by lvs. The lines must leave the leaf before lvs and the fault check pass in ``signoff/thermo_core.toml``.
+
+Device names from gate labels
+   In a plain Magic extraction a label ending in ^ on a device's channel names the device (XXD2_0). signoff
+   renames every label and numbers the devices itself, so such labels were left out.
