@@ -216,19 +216,19 @@ set rows {
                XIbOscd XIbRefd XIbOsce XIbRefe XIbOscf XIbReff}
     peaking   {DumPeak XMp2_0a XMp2_1a XMp2_2a XMp1a XMp2_3a XMp2_4a XMp2_4b XMp2_3b XMp1b XMp2_2b XMp2_1b XMp2_0b
                DumPeak}
-    loop      {DumTl XM1a XM2a XM3a XM4a XM5a XM6a XM6b XM5b XM4b XM3b XM2b XM1b DumTl}
-    tails     {XM2o XM4o XM6oa XM6ob XM6c XD1c XD2c XMpC0a XMpC0b XVcnLow XVcn}
+    loop      {DumTl XM1a XM2a XM3a XM4a XM5a XM6a XM6b XM5b XM4b XM3b XM2b XM1b DumTl
+               XM2o XM4o XM6oa XM6ob XM6c XD1c XD2c XMpC0a XMpC0b XVcnLow XVcn}
     reference {DumRef XRefRbM0 XRefInM0 XOutM0 XOutM1 XRefTlM0 XOutM2 XVcnM0 XOutM3 XOutM4 XRefInM1 XRefRbM1 DumRef}
     refcasc   {XRefRbC0 XRefInC0 XOutC0 XOutC1 XRefTlC0 XOutC2 XVcnC0 XOutC3 XOutC4 XRefInC1 XRefRbC1 XVcp}
     mirrors   {DumMir XD2DifM0a XD1SumM0a XD2SumM0a XD1TlM0a XD2TlM0a XD1InM0a XD2InM0a XD2InM0b XD1InM0b XD2TlM0b
                XD1TlM0b XD2SumM0b XD1SumM0b XD2DifM0b DumMir}
-    mircasc   {XD1InC0 XD1TlC0 XD1SumC0 XD2InC0 XD2TlC0 XD2SumC0 XD2DifC0 XLoopInC0 XPkC0 XPkC1 XPkC2}
-    loopout   {XPkM0 XPkM1 XLoopInM0 XPkM2}
+    mircasc   {XD1InC0 XD1TlC0 XD1SumC0 XD2InC0 XD2TlC0 XD2SumC0 XD2DifC0 XLoopInC0 XPkC0 XPkC1 XPkC2
+               XPkM0 XPkM1 XLoopInM0 XPkM2}
     startn    {XEnN XSuInvN XSuBufN XSuMnOff XSuNfOff XSuMn XSuSk XSuCas XSuNf XSuNr XSuFol_peak_b XSuFol_rb_bot
                XSuDna XSuDnb XSuDnc XSuDnd XSuDn2a XSuDn2b XSuDn2c XSuDn2d}
-    powerdown {XPd_rb_bot XPd_tl_g1 XPd_tl_g3 XPd_tl_g5 XPd_tl_n2 XPd_tl_n4 XPd_peak_a XPd_vcn XPd_vcp XPd_ref_p
-               XPd_d1_p XPd_d2_p XPd_out_p XEnP XHdr}
-    startp    {XSuPre XSuHoldEn XSuInvP XSuBufP XSuFrOff XSuPsEn XSuClrEn XSuEn XSuRep XSuFra XSuFrb XSuFol_ref_p
+    startp    {XPd_rb_bot XPd_tl_g1 XPd_tl_g3 XPd_tl_g5 XPd_tl_n2 XPd_tl_n4 XPd_peak_a XPd_vcn XPd_vcp XPd_ref_p
+               XPd_d1_p XPd_d2_p XPd_out_p XEnP XHdr
+               XSuPre XSuHoldEn XSuInvP XSuBufP XSuFrOff XSuPsEn XSuClrEn XSuEn XSuRep XSuFra XSuFrb XSuFol_ref_p
                XSuFol_d1_p XSuFol_d2_p XSuFol_out_p XSuPs XSuVcn XSuHold XSuUp}
     stack1    {XSuBias0 XSuBias1 XSuClr0 XSuClr1 XSuClr2 XSuClr3 XSuClr4}
     stack2    {XSuClr5 XSuClr6 XSuClr7 XSuClr8 XSuClr9 XSuClr10 XSuClr11}
@@ -325,6 +325,11 @@ proc pins {model width length nets x y flip} {
     }
 }
 
+# Odd segments of a resistor chain are drawn upside down, so both ends of an inner node share a channel.
+proc flipped {instance model} {
+    return [expr {$model eq "res_high_po" && [regexp {_(\d+)$} $instance -> index] && $index % 2 == 1}]
+}
+
 # Table lookup, with pieces
 set table [dict create]
 foreach {name model width length pieces nets} $devices {
@@ -367,7 +372,8 @@ foreach {row names} $rows {
         lassign [dict get $table $name] model width length nets
         # a copy made on top of an equal cell is refused, so every cell starts at its own spot below the layout
         box [expr {-20 * [dict size $placed]}]um -2000um [expr {-20 * [dict size $placed]}]um -2000um
-        magic::gencell {*}[lindex [kit_cell $model $width $length] 0] $instance {*}[lrange [kit_cell $model $width $length] 1 end]
+        set generator [kit_cell $model $width $length]
+        magic::gencell [lindex $generator 0] $instance {*}[lrange $generator 1 end]
         select cell $instance
         lassign [box values] llx lly urx ury
         lappend cells [list $instance $model $width $length $nets [expr {$urx - $llx}] [expr {$ury - $lly}]]
@@ -375,13 +381,12 @@ foreach {row names} $rows {
         select clear
     }
 
-    # channel under the row
+    # nets of the channels under and over the row
     set below {}
     set above {}
     foreach cell $cells {
         lassign $cell instance model width length nets cell_width cell_height
-        set flip [expr {[regexp {_(\d+)$} $instance -> index] && $model eq "res_high_po" && $index % 2 == 1}]
-        foreach pin [pins $model $width $length $nets 0 0 $flip] {
+        foreach pin [pins $model $width $length $nets 0 0 [flipped $instance $model]] {
             if {[lindex $pin 4] eq "down"} {lappend below [lindex $pin 0]} else {lappend above [lindex $pin 0]}
         }
     }
@@ -408,8 +413,7 @@ foreach {row names} $rows {
         select cell $instance
         move to [snap5 $x]um [snap5 $base]um
         select clear
-        set flip [expr {[regexp {_(\d+)$} $instance -> index] && $model eq "res_high_po" && $index % 2 == 1}]
-        foreach pin [pins $model $width $length $nets $cx $cy $flip] {
+        foreach pin [pins $model $width $length $nets $cx $cy [flipped $instance $model]] {
             lappend row_pins [list $row {*}$pin]
         }
         set x [expr {$x + $cell_width + $device_gap}]
@@ -516,8 +520,6 @@ select top cell
 lassign [box values] llx lly urx ury
 puts [format "thermo_core: %d cells, %.1f x %.1f um" [dict size $placed] [expr {$urx - $llx}] [expr {$ury - $lly}]]
 
-set out build/layout
-if {[info exists env(LAYOUT_DIR)]} {set out $env(LAYOUT_DIR)}
-file mkdir $out
-gds write $out/thermo_core.gds
+file mkdir build/layout
+gds write build/layout/thermo_core.gds
 quit -noprompt

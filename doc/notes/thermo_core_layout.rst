@@ -45,21 +45,22 @@ pair                    XD1, XD2 and XD1Sub units in 15 places with a common cen
                         one in the centre
 sinks                   XIbRef, XIbOsc (6 × W = 9), XMb (5 × W = 8), XVcpN (2 × W = 8)
 peaking                 XMp1 and XMp2_0 to XMp2_4 in halves of W = 10, L = 10, mirror-symmetric, dummies
-loop                    XM1 to XM6 in halves of W = 8, pairs side by side, mirror-symmetric about the centre
-tails                   loop tails, cascodes XM6c, XD1c, XD2c, XMpC0, and the cascode bias diodes
+loop                    XM1 to XM6 in halves of W = 8, pairs side by side, mirror-symmetric about the centre,
+                        with dummies, then the loop tails, the cascodes XM6c, XD1c, XD2c, XMpC0 and the
+                        cascode bias diodes
 reference               the I_REF mirror in L = 10 units with dummies (order Rb In Out Out Tl Out Vcn Out Out In Rb)
 refcasc                 the cascodes of the reference row in the same order, and XVcp
 mirrors                 the D1 and D2 mirrors in halves of W = 4, L = 8, mirror-symmetric, dummies
-mircasc, loopout        their cascodes, the loop output mirror and the peaking reference legs
-startn, powerdown,      start-up, power-down switches and the enable inverter, outside the matched arrays
-startp, stack1, stack2
+mircasc                 their cascodes, then the loop output mirror and the peaking reference legs
+startn, startp,         start-up, power-down switches and the enable inverter, outside the matched arrays
+stack1, stack2
 ======================  ====================================================================================
 
 Two legs of the reference array are off its centre by one unit: the translinear feed (XRefTlM0) and the
 cascode bias leg (XVcnM0). Each is a single unit, and only one unit can sit on the centre of a row. XVcnM0 is
 also narrower than the others (W = 2), because the schematic gives that leg W = 2 at L = 10.
 
-The layout measures 230.1 × 382.8 um (88,100 um²), of which the metal4 spines take a strip about 45 um wide
+The layout measures 226.9 × 330.5 um (75,000 um²), of which the metal4 spines take a strip about 40 um wide
 at the right. It holds 237 cells, 224 devices and 13 dummies.
 
 Extracted device names
