@@ -209,7 +209,7 @@ set devices {
 set rows {
     resistors {DumRes XRp_0 XRb_0 XRp_1 XRp_2 XRb_1 XRp_3 XRp_4 XRb_2 XRp_5 XRb_3 XRp_6 XRp_7 XRb_4 XRp_8 XRp_9
                XRb_5 XRb_6 XRb_7 XRp_10 XRp_11 XRb_8 XRp_12 XRp_13 XRb_9 XRp_14 XRb_10 XRp_15 XRp_16 XRb_11 XRp_17
-               XRp_18 XRb_12 XRp_19 DumRes XCc2 XCc4 XSuCap}
+               XRp_18 XRb_12 XRp_19 DumRes XCc2 XCc4}
     pair      {DumPair XD1Sub_0 XD2_0 XD1Sub_1 XD1_0 XD1_1 XD2_1 XD1_2 DumPair XD2_2 XD1_3 XD2_3 XD2_4 XD1Sub_2
                XD1_4 XD1Sub_3 DumPair}
     sinks     {XIbRefa XIbOsca XIbRefb XIbOscb XIbRefc XIbOscc XMba XMbb XVcpNa XMbc XVcpNb XMbd XMbe
@@ -224,12 +224,13 @@ set rows {
                XD1TlM0b XD2SumM0b XD1SumM0b XD2DifM0b DumMir}
     mircasc   {XD1InC0 XD1TlC0 XD1SumC0 XD2InC0 XD2TlC0 XD2SumC0 XD2DifC0 XLoopInC0 XPkC0 XPkC1 XPkC2
                XPkM0 XPkM1 XLoopInM0 XPkM2}
-    startn    {XEnN XSuInvN XSuBufN XSuMnOff XSuNfOff XSuMn XSuSk XSuCas XSuNf XSuNr XSuFol_peak_b XSuFol_rb_bot
-               XSuDna XSuDnb XSuDnc XSuDnd XSuDn2a XSuDn2b XSuDn2c XSuDn2d}
+    startn    {XEnN XSuBufN XSuMnOff XSuNfOff XSuMn XSuSk XSuCas XSuNf XSuNr XSuFol_peak_b XSuFol_rb_bot}
+    sense     {XSuCap XSuPre XSuUp XSuHoldEn XSuInvP XSuInvN XSuDna XSuDnb XSuDnc XSuDnd XSuDn2a XSuDn2b XSuDn2c
+               XSuDn2d}
     startp    {XPd_rb_bot XPd_tl_g1 XPd_tl_g3 XPd_tl_g5 XPd_tl_n2 XPd_tl_n4 XPd_peak_a XPd_vcn XPd_vcp XPd_ref_p
                XPd_d1_p XPd_d2_p XPd_out_p XEnP XHdr
-               XSuPre XSuHoldEn XSuInvP XSuBufP XSuFrOff XSuPsEn XSuClrEn XSuEn XSuRep XSuFra XSuFrb XSuFol_ref_p
-               XSuFol_d1_p XSuFol_d2_p XSuFol_out_p XSuPs XSuVcn XSuHold XSuUp}
+               XSuBufP XSuFrOff XSuPsEn XSuClrEn XSuEn XSuRep XSuFra XSuFrb XSuFol_ref_p
+               XSuFol_d1_p XSuFol_d2_p XSuFol_out_p XSuPs XSuVcn XSuHold}
     stack1    {XSuBias0 XSuBias1 XSuClr0 XSuClr1 XSuClr2 XSuClr3 XSuClr4}
     stack2    {XSuClr5 XSuClr6 XSuClr7 XSuClr8 XSuClr9 XSuClr10 XSuClr11}
 }

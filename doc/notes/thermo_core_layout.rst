@@ -40,7 +40,7 @@ Rows and matching
 Row                     Contents
 ======================  ====================================================================================
 resistors               R_b and R_p, 33 segments of W = 0.69, L = 40.46 um, interleaved and mirror-symmetric
-                        about the centre segment, with a dummy segment at each side, then XCc2, XCc4, XSuCap
+                        about the centre segment, with a dummy segment at each side, then XCc2 and XCc4
 pair                    XD1, XD2 and XD1Sub units in 15 places with a common centroid, a dummy at each end and
                         one in the centre
 sinks                   XIbRef, XIbOsc (6 × W = 9), XMb (5 × W = 8), XVcpN (2 × W = 8)
@@ -52,15 +52,16 @@ reference               the I_REF mirror in L = 10 units with dummies (order Rb 
 refcasc                 the cascodes of the reference row in the same order, and XVcp
 mirrors                 the D1 and D2 mirrors in halves of W = 4, L = 8, mirror-symmetric, dummies
 mircasc                 their cascodes, then the loop output mirror and the peaking reference legs
-startn, startp,         start-up, power-down switches and the enable inverter, outside the matched arrays
-stack1, stack2
+startn, sense, startp,  start-up, power-down switches and the enable inverter, outside the matched arrays.
+stack1, stack2          The sense row holds every device on the sense node with XSuCap, so that sense needs no
+                        spine
 ======================  ====================================================================================
 
 Two legs of the reference array are off its centre by one unit: the translinear feed (XRefTlM0) and the
 cascode bias leg (XVcnM0). Each is a single unit, and only one unit can sit on the centre of a row. XVcnM0 is
 also narrower than the others (W = 2), because the schematic gives that leg W = 2 at L = 10.
 
-The layout measures 226.9 × 330.5 um (75,000 um²), of which the metal4 spines take a strip about 40 um wide
+The layout measures 226.9 × 347.4 um (78,800 um²), of which the metal4 spines take a strip about 40 um wide
 at the right. It holds 237 cells, 224 devices and 13 dummies.
 
 Extracted device names
@@ -94,6 +95,16 @@ Wire load estimates in the schematic
    wire loads (Cw_ref_p to Cw_follow_n, 2 fF each), because an ideal capacitor can't be drawn. With those
    lines taken out of a copy of the netlist, LVS matches, and the planted fault mirror_unit_open is caught
    by lvs. The lines must leave the leaf before lvs and the fault check pass in ``signoff/thermo_core.toml``.
+
+Start-up held off by the wiring of sense
+   In the wakeup bench at tt and ss_cold, the core with its extracted parasitics stayed off (I_OSC of 1.6 pA),
+   while the same extracted netlist without its wiring capacitance woke in 14 us at tt. Keeping only the
+   wiring capacitance of sense was enough to hold it off. The start-up relies on XSuCap (4 × 4 um, about
+   32 fF to vddi) to lift sense when vddi comes up at enable, and the first layout put 107 fF of wiring on
+   sense, because XSuCap sat in the resistor row and sense ran over a spine from there to the start-up rows.
+   The devices on sense now share one row with XSuCap, and its wiring is 30 fF. The core then woke in
+   11.1 us at tt, 21.3 us at ss_cold and 16.6 us at ff_hot, and the startup bench at tt gave ok_1us = 1 and
+   ok_1ms = 1. The margin is thin, since the wiring is nearly as large as XSuCap.
 
 Device names from gate labels
    In a plain Magic extraction a label ending in ^ on a device's channel names the device (XXD2_0). signoff
