@@ -300,13 +300,15 @@ proc kit_cell {model width length} {
 
 # Pins of a placed cell centred on x y: net, x, y, stub layer, and the way the stub leaves.
 # The offsets are those of the kit's cells: diffusion contacts 0.145 um beyond the gate, the gate contact
-# 0.275 um (nfet) or 0.32 um (pfet) beyond the diffusion, the guard ring 0.57 um beyond the contacts.
+# 0.275 um (nfet) or 0.32 um (pfet) beyond the diffusion, the guard ring 0.57 um beyond the contacts, the
+# middle of a resistor head 1 um beyond half the length, and the MIM's plates as drawn by cap_mim_m3_1.
 proc pins {model width length nets x y flip} {
     switch $model {
         res_high_po {
             lassign $nets bottom top
             if {$flip} {lassign $nets top bottom}
-            return [list [list $bottom $x [expr {$y - 21.23}] m1 down] [list $top $x [expr {$y + 21.23}] m1 up]]
+            set head [expr {$length / 2.0 + 1.0}]
+            return [list [list $bottom $x [expr {$y - $head}] m1 down] [list $top $x [expr {$y + $head}] m1 up]]
         }
         cap_mim_m3_1 {
             lassign $nets top bottom

@@ -30,8 +30,8 @@ from the vddi wells by the 1.4 um gap between cells. The ports are labelled on t
 every other net on its first track.
 
 To re-size the core, edit the table. To add a device, add its line to the table and its name to a row,
-normally one of the start-up rows. The script stops with "... is in no row" if a device of the table is not
-placed, so that a device is never dropped silently.
+normally one of the start-up rows. A device on sense belongs in the sense row (see below). The script stops
+with "... is in no row" if a device of the table is not placed, so that a device is never dropped silently.
 
 Rows and matching
 -----------------
