@@ -106,6 +106,14 @@ Start-up held off by the wiring of sense
    11.1 us at tt, 21.3 us at ss_cold and 16.6 us at ff_hot, and the startup bench at tt gave ok_1us = 1 and
    ok_1ms = 1. The margin is thin, since the wiring is nearly as large as XSuCap.
 
+Wake-up moved by the order of the tracks
+   In the alphabetical order of the tracks and spines, the nodes of the translinear loop lie side by side,
+   with up to 83 fF between tl_n2 and tl_n4. Dealing the nets out with a stride of 5 cut the largest
+   coupling between two signal nets to 26 fF, but the wake-up went from 21.3 to 29.7 us at ss_cold and from
+   11.1 to 14.6 us at tt, and the startup bench at tt lost ok_1us. The alphabetical order was kept. The core's
+   wake-up clearly depends on its wiring, so every change of the layout should be followed by the wakeup and
+   startup benches on the extracted core.
+
 Device names from gate labels
    In a plain Magic extraction a label ending in ^ on a device's channel names the device (XXD2_0). signoff
    renames every label and numbers the devices itself, so such labels were left out.
