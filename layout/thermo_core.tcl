@@ -1,6 +1,6 @@
 # thermo_core layout, run as: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/thermo_core.tcl
 
-# Device table
+# Device table: name, model, W and L in um, pieces, nets
 # A device drawn in more than one piece gets pieces of W / pieces, named with a letter suffix (XIbRefa, XIbRefb ...).
 # MOS nets are d g s b, resistor nets a b, MIM nets top bottom, as in the schematic.
 set devices {
