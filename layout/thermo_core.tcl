@@ -34,19 +34,19 @@ set devices {
     XRefTlC0      pfet_01v8_lvt     10    2     1  {tl_g5 vcp reftl_mid vddi}
     XVcnC0        pfet_01v8_lvt     2     2     1  {vcn vcp vcn_mid vddi}
 
-    XRb_0         res_high_po       0.69  40.46 1  {rb_top rb_1}
-    XRb_1         res_high_po       0.69  40.46 1  {rb_1 rb_2}
-    XRb_2         res_high_po       0.69  40.46 1  {rb_2 rb_3}
-    XRb_3         res_high_po       0.69  40.46 1  {rb_3 rb_4}
-    XRb_4         res_high_po       0.69  40.46 1  {rb_4 rb_5}
-    XRb_5         res_high_po       0.69  40.46 1  {rb_5 rb_6}
-    XRb_6         res_high_po       0.69  40.46 1  {rb_6 rb_7}
-    XRb_7         res_high_po       0.69  40.46 1  {rb_7 rb_8}
-    XRb_8         res_high_po       0.69  40.46 1  {rb_8 rb_9}
-    XRb_9         res_high_po       0.69  40.46 1  {rb_9 rb_10}
-    XRb_10        res_high_po       0.69  40.46 1  {rb_10 rb_11}
-    XRb_11        res_high_po       0.69  40.46 1  {rb_11 rb_12}
-    XRb_12        res_high_po       0.69  40.46 1  {rb_12 rb_bot}
+    XRb_0         res_high_po       0.69  38.85 1  {rb_top rb_1}
+    XRb_1         res_high_po       0.69  38.85 1  {rb_1 rb_2}
+    XRb_2         res_high_po       0.69  38.85 1  {rb_2 rb_3}
+    XRb_3         res_high_po       0.69  38.85 1  {rb_3 rb_4}
+    XRb_4         res_high_po       0.69  38.85 1  {rb_4 rb_5}
+    XRb_5         res_high_po       0.69  38.85 1  {rb_5 rb_6}
+    XRb_6         res_high_po       0.69  38.85 1  {rb_6 rb_7}
+    XRb_7         res_high_po       0.69  38.85 1  {rb_7 rb_8}
+    XRb_8         res_high_po       0.69  38.85 1  {rb_8 rb_9}
+    XRb_9         res_high_po       0.69  38.85 1  {rb_9 rb_10}
+    XRb_10        res_high_po       0.69  38.85 1  {rb_10 rb_11}
+    XRb_11        res_high_po       0.69  38.85 1  {rb_11 rb_12}
+    XRb_12        res_high_po       0.69  38.85 1  {rb_12 rb_bot}
     XMb           nfet_01v8         40    4     5  {rb_bot rb_bot vss vss}
     XD1_0         nfet_01v8         1.6   4     1  {d1_c rb_bot vss vss}
     XD1_1         nfet_01v8         1.6   4     1  {d1_c rb_bot vss vss}
@@ -105,26 +105,26 @@ set devices {
     XPkM2         pfet_01v8_lvt     9     8     1  {pk_mid out_p vddi vddi}
     XPkC2         pfet_01v8_lvt     9     1     1  {peak_a vcp pk_mid vddi}
 
-    XRp_0         res_high_po       0.69  40.46 1  {peak_a rp_1}
-    XRp_1         res_high_po       0.69  40.46 1  {rp_1 rp_2}
-    XRp_2         res_high_po       0.69  40.46 1  {rp_2 rp_3}
-    XRp_3         res_high_po       0.69  40.46 1  {rp_3 rp_4}
-    XRp_4         res_high_po       0.69  40.46 1  {rp_4 rp_5}
-    XRp_5         res_high_po       0.69  40.46 1  {rp_5 rp_6}
-    XRp_6         res_high_po       0.69  40.46 1  {rp_6 rp_7}
-    XRp_7         res_high_po       0.69  40.46 1  {rp_7 rp_8}
-    XRp_8         res_high_po       0.69  40.46 1  {rp_8 rp_9}
-    XRp_9         res_high_po       0.69  40.46 1  {rp_9 rp_10}
-    XRp_10        res_high_po       0.69  40.46 1  {rp_10 rp_11}
-    XRp_11        res_high_po       0.69  40.46 1  {rp_11 rp_12}
-    XRp_12        res_high_po       0.69  40.46 1  {rp_12 rp_13}
-    XRp_13        res_high_po       0.69  40.46 1  {rp_13 rp_14}
-    XRp_14        res_high_po       0.69  40.46 1  {rp_14 rp_15}
-    XRp_15        res_high_po       0.69  40.46 1  {rp_15 rp_16}
-    XRp_16        res_high_po       0.69  40.46 1  {rp_16 rp_17}
-    XRp_17        res_high_po       0.69  40.46 1  {rp_17 rp_18}
-    XRp_18        res_high_po       0.69  40.46 1  {rp_18 rp_19}
-    XRp_19        res_high_po       0.69  40.46 1  {rp_19 peak_b}
+    XRp_0         res_high_po       0.69  38.85 1  {peak_a rp_1}
+    XRp_1         res_high_po       0.69  38.85 1  {rp_1 rp_2}
+    XRp_2         res_high_po       0.69  38.85 1  {rp_2 rp_3}
+    XRp_3         res_high_po       0.69  38.85 1  {rp_3 rp_4}
+    XRp_4         res_high_po       0.69  38.85 1  {rp_4 rp_5}
+    XRp_5         res_high_po       0.69  38.85 1  {rp_5 rp_6}
+    XRp_6         res_high_po       0.69  38.85 1  {rp_6 rp_7}
+    XRp_7         res_high_po       0.69  38.85 1  {rp_7 rp_8}
+    XRp_8         res_high_po       0.69  38.85 1  {rp_8 rp_9}
+    XRp_9         res_high_po       0.69  38.85 1  {rp_9 rp_10}
+    XRp_10        res_high_po       0.69  38.85 1  {rp_10 rp_11}
+    XRp_11        res_high_po       0.69  38.85 1  {rp_11 rp_12}
+    XRp_12        res_high_po       0.69  38.85 1  {rp_12 rp_13}
+    XRp_13        res_high_po       0.69  38.85 1  {rp_13 rp_14}
+    XRp_14        res_high_po       0.69  38.85 1  {rp_14 rp_15}
+    XRp_15        res_high_po       0.69  38.85 1  {rp_15 rp_16}
+    XRp_16        res_high_po       0.69  38.85 1  {rp_16 rp_17}
+    XRp_17        res_high_po       0.69  38.85 1  {rp_17 rp_18}
+    XRp_18        res_high_po       0.69  38.85 1  {rp_18 rp_19}
+    XRp_19        res_high_po       0.69  38.85 1  {rp_19 peak_b}
     XMp1          nfet_01v8         20    10    2  {peak_b peak_a vss vss}
     XMp2_0        nfet_01v8         20    10    2  {mp2_d peak_b vss vss}
     XMp2_1        nfet_01v8         20    10    2  {mp2_d peak_b vss vss}
@@ -166,6 +166,16 @@ set devices {
     XSuNfOff      nfet_01v8         0.42  1     1  {follow_n start_n vss vss}
     XSuFol_peak_b nfet_01v8         1.4   1     1  {vddi follow_n peak_b vss}
     XSuFol_rb_bot nfet_01v8         1     1     1  {vddi follow_n rb_bot vss}
+    XSuRest0      pfet_01v8         1     20    1  {surest_1 vss vddi vddi}
+    XSuRest1      pfet_01v8         1     20    1  {surest_2 vss surest_1 vddi}
+    XSuRest2      pfet_01v8         1     20    1  {surest_3 vss surest_2 vddi}
+    XSuRest3      pfet_01v8         1     20    1  {surest_4 vss surest_3 vddi}
+    XSuRest4      pfet_01v8         1     20    1  {surest_5 vss surest_4 vddi}
+    XSuRest5      pfet_01v8         1     20    1  {rest_g vss surest_5 vddi}
+    XSuRestD      nfet_01v8         8     2     1  {rest_g rest_g vss vss}
+    XSuRestN      nfet_01v8         0.42  4     1  {idle rest_g vss vss}
+    XSuRestP      pfet_01v8_lvt     2     10    1  {idle ref_p vddi vddi}
+    XSuArm        pfet_01v8         1     0.5   1  {sense idle vddi vddi}
     XSuClrEn      pfet_01v8         1     0.5   1  {clr_top en_b vddi vddi}
     XSuClr0       pfet_01v8         1     20    1  {suclr_1 start_n clr_top vddi}
     XSuClr1       pfet_01v8         1     20    1  {suclr_2 start_n suclr_1 vddi}
@@ -201,7 +211,7 @@ set devices {
     DumPeak       nfet_01v8         10    10    1  {vss vss vss vss}
     DumRef        pfet_01v8_lvt     10    10    1  {vddi vddi vddi vddi}
     DumMir        pfet_01v8_lvt     4     8     1  {vddi vddi vddi vddi}
-    DumRes        res_high_po       0.69  40.46 1  {vss vss}
+    DumRes        res_high_po       0.69  38.85 1  {vss vss}
 }
 
 # Floor plan, bottom to top
@@ -224,15 +234,16 @@ set rows {
                XD1TlM0b XD2SumM0b XD1SumM0b XD2DifM0b DumMir}
     mircasc   {XD1InC0 XD1TlC0 XD1SumC0 XD2InC0 XD2TlC0 XD2SumC0 XD2DifC0 XLoopInC0 XPkC0 XPkC1 XPkC2
                XPkM0 XPkM1 XLoopInM0 XPkM2}
-    startn    {XEnN XSuBufN XSuMnOff XSuNfOff XSuMn XSuSk XSuCas XSuNf XSuNr XSuFol_peak_b XSuFol_rb_bot}
-    sense     {XSuCap XSuPre XSuUp XSuHoldEn XSuInvP XSuInvN XSuDna XSuDnb XSuDnc XSuDnd XSuDn2a XSuDn2b XSuDn2c
+    startn    {XEnN XSuBufN XSuMnOff XSuNfOff XSuMn XSuSk XSuCas XSuNf XSuNr XSuFol_peak_b XSuFol_rb_bot XSuRestD XSuRestN}
+    sense     {XSuCap XSuArm XSuPre XSuUp XSuHoldEn XSuInvP XSuInvN XSuDna XSuDnb XSuDnc XSuDnd XSuDn2a XSuDn2b XSuDn2c
                XSuDn2d}
     startp    {XPd_rb_bot XPd_tl_g1 XPd_tl_g3 XPd_tl_g5 XPd_tl_n2 XPd_tl_n4 XPd_peak_a XPd_vcn XPd_vcp XPd_ref_p
                XPd_d1_p XPd_d2_p XPd_out_p XEnP XHdr
                XSuBufP XSuFrOff XSuPsEn XSuClrEn XSuEn XSuRep XSuFra XSuFrb XSuFol_ref_p
-               XSuFol_d1_p XSuFol_d2_p XSuFol_out_p XSuPs XSuVcn XSuHold}
+               XSuFol_d1_p XSuFol_d2_p XSuFol_out_p XSuPs XSuVcn XSuHold XSuRestP}
     stack1    {XSuBias0 XSuBias1 XSuClr0 XSuClr1 XSuClr2 XSuClr3 XSuClr4}
     stack2    {XSuClr5 XSuClr6 XSuClr7 XSuClr8 XSuClr9 XSuClr10 XSuClr11}
+    stack3    {XSuRest0 XSuRest1 XSuRest2 XSuRest3 XSuRest4 XSuRest5}
 }
 
 set ports {vdd vss en_a iptat ibias_ref ibias_osc}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {offset_ref: offset reference, I_OFF = V_TH / R_off (typed out by spice/leaf/generators/offset_subtractor_gen.py with offset_subtractor.json) (typed out from spice/leaf/offset_ref.spice by xschem/typeout.py)} -400 -400 0 0 0.4 0.4 {}
+T {offset_ref: offset reference, I_OFF = V_TH / R_off (typed out from spice/leaf/offset_ref.spice by xschem/typeout.py)} -400 -400 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -300 0 0 {name=p0 lab=vdd}
 C {iopin.sym} -400 -260 0 0 {name=p1 lab=vss}
 C {iopin.sym} -400 -220 0 0 {name=p2 lab=en_a}

@@ -355,41 +355,4 @@ XPd_d1_p d1_p en_a vddi vddi sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 a
 XPd_d2_p d2_p en_a vddi vddi sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
 * power-down clamp to the switched supply
 XPd_out_p out_p en_a vddi vddi sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
-
-* wire load estimate
-Cw_ref_p ref_p vss 2f
-* wire load estimate
-Cw_d1_p d1_p vss 2f
-* wire load estimate
-Cw_d2_p d2_p vss 2f
-* wire load estimate
-Cw_out_p out_p vss 2f
-* wire load estimate
-Cw_vcp vcp vss 2f
-* wire load estimate
-Cw_rb_top rb_top vss 2f
-* wire load estimate
-Cw_rb_bot rb_bot vss 2f
-* wire load estimate
-Cw_tl_g1 tl_g1 vss 2f
-* wire load estimate
-Cw_tl_g3 tl_g3 vss 2f
-* wire load estimate
-Cw_tl_g5 tl_g5 vss 2f
-* wire load estimate
-Cw_peak_a peak_a vss 2f
-* wire load estimate
-Cw_peak_b peak_b vss 2f
-* wire load estimate
-Cw_sense sense vss 2f
-* wire load estimate
-Cw_vddi vddi vss 2f
-* wire load estimate
-Cw_replica_p replica_p vss 2f
-* wire load estimate
-Cw_follow_p follow_p vss 2f
-* wire load estimate
-Cw_follow_n follow_n vss 2f
-* wire load estimate
-Cw_idle idle vss 2f
 .ends
