@@ -39,7 +39,7 @@ Rows and matching
 ======================  ====================================================================================
 Row                     Contents
 ======================  ====================================================================================
-resistors               R_b and R_p, 33 segments of W = 0.69, L = 40.46 um, interleaved and mirror-symmetric
+resistors               R_b and R_p, 33 segments of W = 0.69, L = 38.85 um, interleaved and mirror-symmetric
                         about the centre segment, with a dummy segment at each side, then XCc2 and XCc4
 pair                    XD1, XD2 and XD1Sub units in 15 places with a common centroid, a dummy at each end and
                         one in the centre
@@ -53,16 +53,16 @@ refcasc                 the cascodes of the reference row in the same order, and
 mirrors                 the D1 and D2 mirrors in halves of W = 4, L = 8, mirror-symmetric, dummies
 mircasc                 their cascodes, then the loop output mirror and the peaking reference legs
 startn, sense, startp,  start-up, power-down switches and the enable inverter, outside the matched arrays.
-stack1, stack2          The sense row holds every device on the sense node with XSuCap, so that sense needs no
-                        spine
+stack1, stack2, stack3  The sense row holds every device on the sense node with XSuCap, so that sense needs no
+                        spine. stack3 is the rest-current stack that re-arms the start-up
 ======================  ====================================================================================
 
 Two legs of the reference array are off its centre by one unit: the translinear feed (XRefTlM0) and the
 cascode bias leg (XVcnM0). Each is a single unit, and only one unit can sit on the centre of a row. XVcnM0 is
 also narrower than the others (W = 2), because the schematic gives that leg W = 2 at L = 10.
 
-The layout measures 226.9 × 347.4 um (78,800 um²), of which the metal4 spines take a strip about 40 um wide
-at the right. It holds 237 cells, 224 devices and 13 dummies.
+The layout measures 228.5 × 361.0 um (82,300 um² by signoff's area figure), of which the metal4 spines take
+a strip about 40 um wide at the right. It holds 247 cells, 234 devices and 13 dummies.
 
 Extracted device names
 ----------------------
@@ -72,7 +72,7 @@ them, so neither the instance names of the script nor a gate label reaches the n
 unit must either run with ``--schematic``, where the D2 units are ``@m.xcore.xd2_0.msky130_fd_pr__nfet_01v8``
 to ``xd2_4``, or find the units in ``build/extracted/thermo_core.spice`` by their nets. The D2 units are the
 five sky130_fd_pr__nfet_01v8 lines with drain d2_c and gate rb_top. Their numbers change whenever the layout
-changes.
+changes, so the pair-offset bench finds them by those nets in the netlist that it simulates.
 
 Failures met on the way
 -----------------------
@@ -91,10 +91,10 @@ MIM plate too close to channel metal3
    bottom plates of XCc2, XCc4 and XSuCap. A row that holds a MIM gets 1 um more clearance above and below.
 
 Wire load estimates in the schematic
-   The lvs check refuses the schematic as long as ``spice/leaf/thermo_core.spice`` holds its 17 estimated
-   wire loads (Cw_ref_p to Cw_follow_n, 2 fF each), because an ideal capacitor can't be drawn. With those
-   lines taken out of a copy of the netlist, LVS matches, and the planted fault mirror_unit_open is caught
-   by lvs. The lines must leave the leaf before lvs and the fault check pass in ``signoff/thermo_core.toml``.
+   The lvs check refused the schematic while ``spice/leaf/thermo_core.spice`` held its 17 estimated wire
+   loads (Cw_ref_p to Cw_follow_n, 2 fF each), because an ideal capacitor can't be drawn. The drawn core
+   has its extracted wiring instead, so the lines left the leaf. LVS then matches, and the planted fault
+   mirror_unit_open is caught by lvs (``signoff run signoff/thermo_core.toml``).
 
 Start-up held off by the wiring of sense
    In the wakeup bench at tt and ss_cold, the core with its extracted parasitics stayed off (I_OSC of 1.6 pA),
