@@ -1,7 +1,8 @@
 * fosse-thermo wake-up with a three-sigma offset of the D1/D2 pair, both signs
 * The offset is added to the threshold of every D2 unit (0.84 mV sigma for the pair, so 2.5 mV). An offset
 * against dV can hold the core in a high-current state, so each run must settle to a current near the one
-* without offset. The units are altered by name, and a name that is missing stops the run.
+* without offset. scripts/pair_offset_bench.py runs this deck with d2_units set to the D2 units that it finds
+* in the netlist by their nets, because extraction renumbers the devices. A name that is missing stops the run.
 .option method=gear
 .include $ROOT/benches/include/held_output.spice
 .param t_en=10u
@@ -12,7 +13,6 @@ Ren en_src en_a 1k
 .control
 set num_threads=1
 save i(Viptat)
-let vt0 = @m.xcore.xd2_0.msky130_fd_pr__nfet_01v8[delvto]
 let results = vector(3)
 let settles = vector(3)
 let shifts = vector(3)
@@ -20,9 +20,8 @@ let shifts[1] = 2.5e-3
 let shifts[2] = -2.5e-3
 let k = 0
 while k < 3
-  let v = vt0 + shifts[k]
-  foreach unit m.xcore.xd2_0.msky130_fd_pr__nfet_01v8 m.xcore.xd2_1.msky130_fd_pr__nfet_01v8
-+ m.xcore.xd2_2.msky130_fd_pr__nfet_01v8 m.xcore.xd2_3.msky130_fd_pr__nfet_01v8 m.xcore.xd2_4.msky130_fd_pr__nfet_01v8
+  let v = shifts[k]
+  foreach unit $d2_units
     alter $unit delvto = $&v
   end
   tran 10n 70u
