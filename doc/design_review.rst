@@ -126,3 +126,81 @@ Cases of the second review
        2.29 and 0.30 % and a worst settling of 10.5, 13.5 and 8.5 us at tt, ss_cold and ff_hot. The 1 ms ramp
        with that offset passed in six block runs of the core and is not in the configuration
        (``signoff/pending``).
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit was reviewed from its netlists, benches, pending list and a clean-clone CI run, and the
+revised plan was reviewed again. Findings R come from the circuit, findings P from the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The start-up is armed only by power-down, so from an operating point with en_a high the core can rest
+       at zero current, and a supply dip would leave it dead until the next enable.
+     - serious
+     - A rest current re-arms the start-up whenever the peaking output carries no current while en_a is high
+       (``doc/notes/thermo_core.rst``).
+     - ``core_start`` in ``signoff/thermo_core.toml``, on the extracted core at every corner: an enable from
+       power-down and a start from the zero-current state forced by .ic.
+   * - R2
+     - The trim and resolution benches repeated a run that landed at rest as a wake-up, which hid R1, and
+       the stability bench biased the OTA from ideal sources for the same reason.
+     - serious
+     - The fallbacks are gone. A resolution run whose first edge comes late reads zero and fails every row
+       of its bench, a trim read that lands at rest fails the trim bench, and the stability bench is biased
+       by the core at each corner.
+     - Every bench from its own operating point in the clean-clone CI run.
+   * - R3
+     - After trim the ff_hot part read 4.27 C high at 125 C, because the trim model took every leg as a
+       fixed frequency step read at -10 C, and I_OSC turns up above 100 C.
+     - serious
+     - The legs are read at both trim temperatures and the trim is solved on periods, and the upturn is
+       traced to its branch (``doc/trim.rst``, ``doc/notes/curvature.rst``).
+     - ``trim_error`` at every corner, ``trim_error_mismatch``, and the ``tests/test_trim.py`` case with offset
+       legs that follow 1/R(T).
+   * - R4
+     - The first whole CI took 92 to 97 of its 120 minutes and about 370 CPU-minutes before the drawn core.
+     - serious
+     - Breakpoint-free clocks, KLU and tolerances checked against the figures
+       (``doc/notes/conversion_runtime.rst``).
+     - The recorded clean-clone CI run, in the README.
+   * - P1
+     - The period is C·V_TH / I + t_d, so frequency steps do not add, and summed leg steps miss by 0.2 to
+       0.7 C wherever the legs are read.
+     - serious
+     - ``scripts/trim.py`` works on periods, with I_OSC linear in the legs and t_d fitted from the
+       binary-weighted legs, and takes one correction count at 100 C.
+     - The ``tests/test_trim.py`` case with 13 ns of dead time at 1.75 MHz. ``trim_error`` at ff_hot.
+   * - P2
+     - Once every bench simulates the extracted core, devices are renamed, so an alter of D2 by name finds
+       nothing and a fault that patches only the leaf is no longer caught.
+     - serious
+     - The pair-offset bench finds every D2 unit by its nets in the netlist that it simulates and stops when
+       it finds fewer than the leaf holds, because the extraction numbers the devices and keeps no names.
+       startup_open patches the layout script as well as the leaf.
+     - ``pair_offset_shift`` and ``pair_offset_settle`` on the extracted core, ``tests/test_pair_offset.py``,
+       and startup_open caught with the layout key in.
+   * - P3
+     - KLU alone brings the CI to about 260 CPU-minutes, and the drawn core, the model and the flow add to a
+       97-minute run.
+     - serious
+     - As R4, with the 60-minute wall budget met before the layout key.
+     - The recorded clean-clone CI run.
+   * - P4
+     - The gain word spans 0.644 to 1.35 of its mid code, and a part three sigma low needs 1.40.
+     - moderate
+     - The word is centred on the need, 0.75 to 1.40 of the typical part's gain.
+     - ``tests/test_trim.py`` cases scaled by 0.75 and 1.40.
+   * - P5
+     - A core that stops during COUNT gives a short count with done high, which reads cold.
+     - moderate
+     - A watchdog in COUNT makes the count read 16383 after a gap of more than 64 clock cycles.
+     - Not built yet: the controller's watchdog and its logic bench cases come with the real-number model.
