@@ -131,7 +131,7 @@ set devices {
     XMp2_2        nfet_01v8         20    10    2  {mp2_d peak_b vss vss}
     XMp2_3        nfet_01v8         20    10    2  {mp2_d peak_b vss vss}
     XMp2_4        nfet_01v8         20    10    2  {mp2_d peak_b vss vss}
-    XMpC0         nfet_01v8         20    1     2  {ref_p vcn mp2_d vss}
+    XMpC0         nfet_01v8         20    1     2  {mp2_d vcn ref_p vss}
     XVcn          nfet_01v8         1     20    1  {vcn vcn vcn_low vss}
     XVcnLow       nfet_01v8_lvt     4     4     1  {vcn_low vcn_low vss vss}
 
@@ -214,6 +214,10 @@ set devices {
     DumRes        res_high_po       0.69  38.85 1  {vss vss}
 }
 
+# Drawn as two fingers about a shared drain, which halves the junction of the drain net. The peaking output's
+# drain junction leaks enough at 125 C to turn I_PTAT up, and XMp1 keeps the same shape as its mirror.
+set two_fingers {XMp1 XMp2_0 XMp2_1 XMp2_2 XMp2_3 XMp2_4 XMpC0}
+
 # Floor plan, bottom to top
 # Matched rows are common-centroid. A Dum entry may repeat, every other name is placed once.
 set rows {
@@ -224,8 +228,8 @@ set rows {
                XD1_4 XD1Sub_3 DumPair}
     sinks     {XIbRefa XIbOsca XIbRefb XIbOscb XIbRefc XIbOscc XMba XMbb XVcpNa XMbc XVcpNb XMbd XMbe
                XIbOscd XIbRefd XIbOsce XIbRefe XIbOscf XIbReff}
-    peaking   {DumPeak XMp2_0a XMp2_1a XMp2_2a XMp1a XMp2_3a XMp2_4a XMp2_4b XMp2_3b XMp1b XMp2_2b XMp2_1b XMp2_0b
-               DumPeak}
+    peaking   {DumPeak XMp2_0a XMp2_1a XMp2_2a XMp1a XMp2_3a XMp2_4a DumPeak}
+    peaking2  {DumPeak XMp2_4b XMp2_3b XMp1b XMp2_2b XMp2_1b XMp2_0b DumPeak}
     loop      {DumTl XM1a XM2a XM3a XM4a XM5a XM6a XM6b XM5b XM4b XM3b XM2b XM1b DumTl
                XM2o XM4o XM6oa XM6ob XM6c XD1c XD2c XMpC0a XMpC0b XVcnLow XVcn}
     reference {DumRef XRefRbM0 XRefInM0 XOutM0 XOutM1 XRefTlM0 XOutM2 XVcnM0 XOutM3 XOutM4 XRefInM1 XRefRbM1 DumRef}
@@ -294,7 +298,7 @@ proc via3 {x y} {
 }
 
 # Kit cells
-proc kit_cell {model width length} {
+proc kit_cell {model width length fingers} {
     switch $model {
         res_high_po {
             set cell [dict get {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73} [format %.2f $width]]
@@ -304,7 +308,7 @@ proc kit_cell {model width length} {
             return [list sky130::sky130_fd_pr__cap_mim_m3_1 w $width l $length]
         }
         default {
-            return [list sky130::sky130_fd_pr__$model w $width l $length nf 1 viagl 100]
+            return [list sky130::sky130_fd_pr__$model w [expr {$width / $fingers}] l $length nf $fingers viagl 100]
         }
     }
 }
@@ -313,7 +317,7 @@ proc kit_cell {model width length} {
 # The offsets are those of the kit's cells: diffusion contacts 0.145 um beyond the gate, the gate contact
 # 0.275 um (nfet) or 0.32 um (pfet) beyond the diffusion, the guard ring 0.57 um beyond the contacts, the
 # middle of a resistor head 1 um beyond half the length, and the MIM's plates as drawn by cap_mim_m3_1.
-proc pins {model width length nets x y flip} {
+proc pins {model width length fingers nets x y flip} {
     switch $model {
         res_high_po {
             lassign $nets bottom top
@@ -329,8 +333,20 @@ proc pins {model width length nets x y flip} {
         }
         default {
             lassign $nets drain gate source body
-            set contact [expr {$length / 2.0 + 0.145}]
             set gate_offset [expr {[string match p* $model] ? 0.32 : 0.275}]
+            if {$fingers == 2} {
+                # source, gate, drain, gate, source, with the drain contact in the middle
+                set contact [expr {$length + 0.29}]
+                set finger [expr {$length / 2.0 + 0.145}]
+                set gate_y [expr {$y - $width / 4.0 - $gate_offset}]
+                return [list [list $source [expr {$x - $contact}] $y m1 down] \
+                    [list $source [expr {$x + $contact}] $y m1 down] \
+                    [list $drain $x $y m1 down] \
+                    [list $gate [expr {$x - $finger}] $gate_y m1g down] \
+                    [list $gate [expr {$x + $finger}] $gate_y m1g down] \
+                    [list $body [expr {$x - $contact - 0.57}] $y m1 down]]
+            }
+            set contact [expr {$length / 2.0 + 0.145}]
             return [list [list $source [expr {$x - $contact}] $y m1 down] \
                 [list $drain [expr {$x + $contact}] $y m1 down] \
                 [list $gate $x [expr {$y - $width / 2.0 - $gate_offset}] m1g down] \
@@ -347,12 +363,13 @@ proc flipped {instance model} {
 # Table lookup, with pieces
 set table [dict create]
 foreach {name model width length pieces nets} $devices {
+    set fingers [expr {$name in $two_fingers ? 2 : 1}]
     if {$pieces == 1} {
-        dict set table $name [list $model $width $length $nets]
+        dict set table $name [list $model $width $length $fingers $nets]
     } else {
         for {set piece 0} {$piece < $pieces} {incr piece} {
             set letter [string index abcdefghijklmnop $piece]
-            dict set table $name$letter [list $model [expr {double($width) / $pieces}] $length $nets]
+            dict set table $name$letter [list $model [expr {double($width) / $pieces}] $length $fingers $nets]
         }
     }
 }
@@ -383,14 +400,14 @@ foreach {row names} $rows {
             set instance $name
         }
         dict set placed $instance 1
-        lassign [dict get $table $name] model width length nets
+        lassign [dict get $table $name] model width length fingers nets
         # a copy made on top of an equal cell is refused, so every cell starts at its own spot below the layout
         box [expr {-20 * [dict size $placed]}]um -2000um [expr {-20 * [dict size $placed]}]um -2000um
-        set generator [kit_cell $model $width $length]
+        set generator [kit_cell $model $width $length $fingers]
         magic::gencell [lindex $generator 0] $instance {*}[lrange $generator 1 end]
         select cell $instance
         lassign [box values] llx lly urx ury
-        lappend cells [list $instance $model $width $length $nets [expr {$urx - $llx}] [expr {$ury - $lly}]]
+        lappend cells [list $instance $model $width $length $fingers $nets [expr {$urx - $llx}] [expr {$ury - $lly}]]
         set row_height [expr {max($row_height, $ury - $lly)}]
         select clear
     }
@@ -399,8 +416,8 @@ foreach {row names} $rows {
     set below {}
     set above {}
     foreach cell $cells {
-        lassign $cell instance model width length nets cell_width cell_height
-        foreach pin [pins $model $width $length $nets 0 0 [flipped $instance $model]] {
+        lassign $cell instance model width length fingers nets cell_width cell_height
+        foreach pin [pins $model $width $length $fingers $nets 0 0 [flipped $instance $model]] {
             if {[lindex $pin 4] eq "down"} {lappend below [lindex $pin 0]} else {lappend above [lindex $pin 0]}
         }
     }
@@ -421,13 +438,13 @@ foreach {row names} $rows {
     }
 
     foreach cell $cells {
-        lassign $cell instance model width length nets cell_width cell_height
+        lassign $cell instance model width length fingers nets cell_width cell_height
         set cx [expr {$x + $cell_width / 2.0}]
         set cy [expr {$base + $cell_height / 2.0}]
         select cell $instance
         move to [snap5 $x]um [snap5 $base]um
         select clear
-        foreach pin [pins $model $width $length $nets $cx $cy [flipped $instance $model]] {
+        foreach pin [pins $model $width $length $fingers $nets $cx $cy [flipped $instance $model]] {
             lappend row_pins [list $row {*}$pin]
         }
         set x [expr {$x + $cell_width + $device_gap}]

@@ -189,19 +189,20 @@ XRp_17 rp_17 rp_18 vss sky130_fd_pr__res_high_po w=0.69 l=38.85 mult=1 m=1
 XRp_18 rp_18 rp_19 vss sky130_fd_pr__res_high_po w=0.69 l=38.85 mult=1 m=1
 XRp_19 rp_19 peak_b vss sky130_fd_pr__res_high_po w=0.69 l=38.85 mult=1 m=1
 * peaking input device
-XMp1 peak_b peak_a vss vss sky130_fd_pr__nfet_01v8 L=10 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=1 m=1
-* peaking output, five units of Mp1 with R_p put the loop on the peak
-XMp2_0 mp2_d peak_b vss vss sky130_fd_pr__nfet_01v8 L=10 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=1 m=1
+XMp1 peak_b peak_a vss vss sky130_fd_pr__nfet_01v8 L=10 W=20 nf=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 mult=1 m=1
+* peaking output, five units of Mp1 with R_p put the loop on the peak; each is drawn as two pieces of two
+* fingers on a shared drain, because the drain junction of mp2_d turned I_PTAT up at 125 C
+XMp2_0 mp2_d peak_b vss vss sky130_fd_pr__nfet_01v8 L=10 W=20 nf=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 mult=1 m=1
 * repeated unit
-XMp2_1 mp2_d peak_b vss vss sky130_fd_pr__nfet_01v8 L=10 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=1 m=1
+XMp2_1 mp2_d peak_b vss vss sky130_fd_pr__nfet_01v8 L=10 W=20 nf=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 mult=1 m=1
 * repeated unit
-XMp2_2 mp2_d peak_b vss vss sky130_fd_pr__nfet_01v8 L=10 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=1 m=1
+XMp2_2 mp2_d peak_b vss vss sky130_fd_pr__nfet_01v8 L=10 W=20 nf=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 mult=1 m=1
 * repeated unit
-XMp2_3 mp2_d peak_b vss vss sky130_fd_pr__nfet_01v8 L=10 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=1 m=1
+XMp2_3 mp2_d peak_b vss vss sky130_fd_pr__nfet_01v8 L=10 W=20 nf=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 mult=1 m=1
 * repeated unit
-XMp2_4 mp2_d peak_b vss vss sky130_fd_pr__nfet_01v8 L=10 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=1 m=1
-* cascode keeps the peaking output drain off vdd
-XMpC0 ref_p vcn mp2_d vss sky130_fd_pr__nfet_01v8 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=1 m=1
+XMp2_4 mp2_d peak_b vss vss sky130_fd_pr__nfet_01v8 L=10 W=20 nf=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 mult=1 m=1
+* cascode keeps the peaking output drain off vdd, drawn with mp2_d on its shared inner contacts
+XMpC0 mp2_d vcn ref_p vss sky130_fd_pr__nfet_01v8 L=1 W=20 nf=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 mult=1 m=1
 * cascode bias current, a fraction of I_REF
 XVcnM0 vcn_mid ref_p vddi vddi sky130_fd_pr__pfet_01v8_lvt L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
 * cascode
