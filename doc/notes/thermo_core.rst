@@ -86,6 +86,15 @@ Resistor segments for the drawn core
    R_b at 27 C with its heads. R_p is then 0.47 % above 1.5312 R_b, a ratio that holds over temperature, and
    the heads, which have no temperature coefficient, are 2.2 % of each resistor.
 
+Peaking output junction at 125 C
+   The local slope of I_OSC rose to about 11 % above its average from 120 to 125 C at ff_hot. Runs of the
+   sweep circuit with chosen junction areas set to zero traced it to the drain junction of the peaking output
+   node mp2_d (the five Mp2 units and the source of their cascode MpC0), whose leakage at 125 C is drawn
+   through the cascode from the I_REF mirror and so reaches iptat 2.5 times (``doc/notes/curvature.rst``).
+   Mp1, Mp2 and MpC0 are now drawn as two fingers on a shared drain, with mp2_d on the inner contacts of
+   MpC0, which halves the junction area of mp2_d. In ``signoff sim`` of the sweep bench at ff_hot, δ of I_OSC
+   went from 1.77 % to 0.60 % on the schematic with the halved junction, and is 0.99 % on the extracted core.
+
 Sizing
    The loop sets I_PTAT = (ηkT / qR_b) · u / (2 sinh u) with u = ΔV / ηV_T fixed by R_p / R_b and the
    peaking device ratio (five Mp2 units to one Mp1). R_b = 245 kOhm puts I_REF near 195 nA at tt, and iptat

@@ -44,7 +44,9 @@ resistors               R_b and R_p, 33 segments of W = 0.69, L = 38.85 um, inte
 pair                    XD1, XD2 and XD1Sub units in 15 places with a common centroid, a dummy at each end and
                         one in the centre
 sinks                   XIbRef, XIbOsc (6 × W = 9), XMb (5 × W = 8), XVcpN (2 × W = 8)
-peaking                 XMp1 and XMp2_0 to XMp2_4 in halves of W = 10, L = 10, mirror-symmetric, dummies
+peaking, peaking2       XMp1 and XMp2_0 to XMp2_4 in halves of W = 10, L = 10, each half two fingers on a
+                        shared drain, the a halves in one row and the b halves in reverse order in the next,
+                        so the pair has a common centroid in both directions, dummies at the row ends
 loop                    XM1 to XM6 in halves of W = 8, pairs side by side, mirror-symmetric about the centre,
                         with dummies, then the loop tails, the cascodes XM6c, XD1c, XD2c, XMpC0 and the
                         cascode bias diodes
@@ -61,8 +63,13 @@ Two legs of the reference array are off its centre by one unit: the translinear 
 cascode bias leg (XVcnM0). Each is a single unit, and only one unit can sit on the centre of a row. XVcnM0 is
 also narrower than the others (W = 2), because the schematic gives that leg W = 2 at L = 10.
 
-The layout measures 228.5 × 361.0 um (82,300 um² by signoff's area figure), of which the metal4 spines take
+The layout measures 229.0 × 377.1 um (86,400 um² by signoff's area figure), of which the metal4 spines take
 a strip about 40 um wide at the right. It holds 247 cells, 234 devices and 13 dummies.
+
+The devices listed in ``two_fingers`` (XMp1, XMp2_0 to XMp2_4 and XMpC0) are drawn with nf = 2, source,
+gate, drain, gate, source, so that the drain contact is shared. That halves the junction on mp2_d, the
+peaking output, whose leakage turned I_PTAT up at 125 C (``doc/notes/thermo_core.rst``). XMpC0 is listed
+with mp2_d as its drain for that reason.
 
 Extracted device names
 ----------------------
