@@ -1,12 +1,14 @@
 * fosse-thermo active supply current: the front end and the synthesised controller as kit cells
 * gear integration: trapezoidal rings on the ammeters of ideal sources
-.option method=gear
+* reltol = 2e-3 moved the averaged currents by less than a tenth of their margin
+.option method=gear klu reltol=2e-3
 .include $ROOT/spice/thermo_afe.spice
 .include $ROOT/build/thermo_ctrl_cells.spice
 .include $ROOT/benches/include/afe_pins.spice
 Vafe vdd_afe 0 pwl(0 0 1u {vdd})
 Vctrl vdd_ctrl 0 pwl(0 0 1u {vdd})
-Vclk clk_src 0 pulse(0 {vdd} 25n 2n 2n 48n 100n)
+* a squared sine sets no breakpoints, unlike a pulse (1.7 ns from 10 to 90 %)
+Bclk clk_src 0 V={vdd / 2 * (1 + tanh(20 * sin(2 * pi * 1e7 * (time - 26n))))}
 Rclk clk_src clk 1k
 Ven en_src 0 pwl(0 0 5u 0 5.002u {vdd})
 Ren en_src en 1k

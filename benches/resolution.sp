@@ -1,5 +1,7 @@
 * fosse-thermo resolution: eight oscillator periods at every 5 C from -40 to 125 C
 .include $ROOT/benches/include/afe_running.spice
+* straight to source stepping, which found every operating point after direct Newton and gmin stepping failed
+.option noopiter gminsteps=0
 
 .control
 set num_threads=1

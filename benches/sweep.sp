@@ -3,11 +3,13 @@
 Vdd vdd 0 {vdd}
 Ven en_src 0 {vdd}
 Ren en_src en_a 1k
+* Direct Newton and both gmin ladders failed at every temperature before source stepping found the operating
+* point, and took three quarters of the run, so the operating point goes straight to source stepping.
+.option klu noopiter gminsteps=0
 
 .control
 set num_threads=1
 set wr_singlescale
-.option itl1=400
 * Each temperature is a transient from its operating point, and the currents are read after 30 us. A DC
 * sweep solves every temperature afresh by source stepping, which is a quasi-static supply ramp, and at ff
 * below -20 C it landed on states that the circuit leaves at once in a transient (I_OSC 0.28 against
