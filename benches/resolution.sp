@@ -1,6 +1,7 @@
 * fosse-thermo resolution: eight oscillator periods at every 5 C from -40 to 125 C
 .include $ROOT/benches/include/afe_running.spice
-* straight to source stepping, which found every operating point after direct Newton and gmin stepping failed
+* Direct Newton and gmin stepping failed at every temperature tried, so the operating point goes straight to
+* source stepping.
 .option noopiter gminsteps=0
 
 .control

@@ -3,8 +3,8 @@
 Vdd vdd 0 {vdd}
 Ven en_src 0 {vdd}
 Ren en_src en_a 1k
-* Direct Newton and both gmin ladders failed at every temperature before source stepping found the operating
-* point, and took three quarters of the run, so the operating point goes straight to source stepping.
+* Direct Newton and gmin stepping failed at every temperature tried and took three quarters of the run, so the
+* operating point goes straight to source stepping.
 .option klu noopiter gminsteps=0
 
 .control

@@ -8,9 +8,9 @@ Rdd vdd_src vdd 1
 Vss vss 0 0
 
 * pins: 0/vdd sources, 2 ns edges behind 1 kOhm
-* The clock is a squared sine (1.7 ns from 10 to 90 %) rather than a pulse. A pulse sets four breakpoints a
-* period, and the step cuts and Newton iterations that follow them took half of the run's timepoints.
-Bclk clk_src 0 V={vdd / 2 * (1 + tanh(20 * sin(2 * pi * 1e7 * (time - 26n))))}
+* A squared-sine clock would set no breakpoints and halve the timepoints, but the steps that it rejects
+* after an edge send time backwards in the Icarus shim of d_cosim, which ngspice reports as an error.
+Vclk clk_src 0 pulse(0 {vdd} 25n 2n 2n 48n 100n)
 Rclk clk_src clk 1k
 Ven en_src 0 pwl(0 0 {t_en} 0 {t_en+2n} {vdd})
 Ren en_src en 1k
@@ -33,7 +33,7 @@ Rto2 to2 0 1k
 Rto3 to3 0 1k
 Rto4 to4 0 1k
 
-* KLU only. reltol = 2e-3 ran 1.7 times faster but scattered the eight-period time by 0.03 %, which is 0.4
+* KLU at the default tolerances. reltol = 2e-3 scattered the eight-period time by 0.03 %, which is 0.4
 * counts of a fine conversion.
 .option klu
 

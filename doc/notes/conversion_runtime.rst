@@ -9,5 +9,82 @@ evaluated at every point, for pins that change only while counting.
 The deck now uses ``tran 20n`` and lets the step follow the edges, which took the whole run from 332 s to
 256 s. The count and done pins come straight from the bridges, which stand for the synthesised controller's
 own output drivers. The kit cells stay where they matter to the analog part, on the controller's inputs and on
-en_a. A 100 us stretch then took 16 s instead of 52 s. KLU was tried and failed the transient operating point with the XSPICE bridges, so the runs keep the
-default solver.
+en_a. A 100 us stretch then took 16 s instead of 52 s.
+
+CI time of the benches
+----------------------
+
+The whole CI run took 351 to 370 CPU-minutes against a budget of 150. Most of it went to the two
+whole-circuit conversions, the resolution bench, the trim and the active-current bench. The cost came from
+three places: the clock's edges, Newton iterations that a figure does not need, and operating points that
+ngspice found only with its last method.
+
+The times below are the user time of one single-threaded ngspice run at tt (``/usr/bin/time``). The other
+benches of the project were running on the same machine, so the times scatter by 10 to 20 %. Timepoint and
+iteration counts are from ``rusage all`` and do not scatter.
+
+Clock and solver of the whole-circuit decks
+   We ran the first 60 us of the fast conversion (vdd ramp, enable at 20 us, wake-up and the first periods of
+   the window) as a copy of ``conversion_bench.spice`` that reads the eight-period time T8 from 45 us on.
+
+   ==============================  ========  ========  ==========  =======  ========  ========
+   Deck                            Accepted  Rejected  Iterations  CPU (s)  T8 (us)   Reversed
+   ==============================  ========  ========  ==========  =======  ========  ========
+   pulse clock, default solver       25,785                         322      9.870799  0
+   pulse clock, KLU                  25,838     5,733     170,339    276      9.871604  0
+   squared sine, KLU                 12,735     6,833     145,563    241      9.870719  12
+   as above, itl4 = 40               12,735     6,833     145,563    291      9.870719  12
+   as above, 5 ns step limit         20,279     5,607     147,140    217      9.871357  0
+   squared sine, KLU, reltol 2e-3     6,543                          108      9.873415  0
+   ==============================  ========  ========  ==========  =======  ========  ========
+
+   A clock made as ``V = vdd/2 · (1 + tanh(20 · sin(2π · 10 MHz · (t − 26 ns))))`` behind the same
+   1 kOhm has edges of 1.7 ns from 10 to 90 % (the pulse has 1.6 ns) and sets no breakpoints, which
+   halves the timepoints. With d_cosim in the circuit it can't be used. After an edge, ngspice rejects
+   steps that the Icarus shim has already been advanced past, and the shim reports each as "time
+   reversal" (the last column). The full fast conversion at tt with that clock and KLU printed done_us
+   435.432, count 332 and count_error 0.006, but with 344 such errors, so ``signoff`` voided the run. The
+   conversion decks keep the pulse clock and take KLU alone, which gave no reversal. The active-current
+   deck has no d_cosim and takes the squared sine.
+
+   A larger itl4 changed nothing, so the rejected points are truncation-error rejections and not failed
+   Newton loops. A 5 ns step limit gave no gain.
+
+   reltol = 2e-3 cut the run by a further 1.7 to 2.2 times, but it is not used. Over 110 us, with T8 read
+   from 45, 60, 75 and 90 us, the squared-sine deck with reltol = 2e-3 gave 9.8734, 9.8746, 9.8705 and
+   9.8751 us, and the same deck at the default 1e-3 gave 9.8707, 9.8713, 9.8709 and 9.8717 us. That scatter
+   of 0.03 % is 0.1 counts of a fast conversion at tt, 0.27 counts at ff_hot and 0.4 counts of a fine
+   conversion, against a tenth of the margin of 0.13, 0.11 and 0.11 counts.
+
+Active-current bench
+   The squared-sine clock and KLU went into ``active.sp``, which keeps gear integration for the ammeters.
+   Here reltol = 2e-3 is used, because the figure is a current averaged over 20 us. FILL_ACTIVE
+
+Operating points of the temperature loops
+   The resolution and sweep benches start a transient from the operating point at each of 34 temperatures.
+   At every temperature, ngspice's direct Newton loop and both gmin ladders failed and source stepping found
+   the point, or failing that the transient operating point. In the sweep those failed attempts took three
+   quarters of each temperature's iterations (5108 against 1454 at 125 C), and in the resolution bench about
+   a fifth (17,074 against 13,378). Both decks now set ``noopiter gminsteps=0``, which goes straight to
+   source stepping. The result is the same operating point, which we checked in two ways:
+
+   - The resolution deck cut to six temperatures (-40, -35, 40, 45, 120 and 125 C) gave the same eight-period
+     times to ten digits with and without the options.
+   - A deck that only solves the operating point at all 34 temperatures, with the default options, saw gmin
+     stepping fail at every one of them, for the sweep's circuit and for the front end, at ss_cold with
+     1.6 V and at ff_hot with 1.95 V. Source stepping found 28 to 33 of the 34 points and the transient
+     operating point the rest, which is the same path that the new options take.
+
+   The sweep deck also uses KLU now. Its ``itl1=400`` was left from a DC form of the bench, and the sweep
+   at tt converged at every temperature without it, with I_OSC unchanged to 1e-5 and delta_pct 1.0480 %
+   against 1.0481 %. The whole sweep took 64 s instead of 202 s.
+
+Options that were not taken
+   KLU in the start-up bench saved 5 % (174 against 183 s at tt) and moved I_PTAT of the 1 us ramp copy,
+   which has not settled 20 us after the ramp, from 509.9 to 501.2 nA. The bench keeps its own solver.
+   In the resolution bench reltol = 2e-3 took 17 % fewer iterations but moved single eight-period times by
+   up to 0.11 %, which is a count in a 5 C step against a tenth of the monotonic margin of one count. A
+   50 ns step limit there lost a reset pulse at 125 C and read the period as 4.27 us in place of 5.93 us.
+
+Full runs at tt
+   FILL_FULL
