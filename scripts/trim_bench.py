@@ -1,20 +1,31 @@
 #!/usr/bin/env python3
-"""Trim bench: reads the front end at two trim temperatures, trims it, and checks it at three others."""
+"""Trim bench: reads the front end at both trim temperatures, trims it, and checks it at three others."""
 
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
 import trim  # noqa: E402
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(os.environ.get("ROOT", Path(__file__).resolve().parents[1]))
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-TRIM_TEMPERATURES = (-10.0, 100.0)
 CHECK_TEMPERATURES = (-40.0, 27.0, 125.0)
+
+# Single-threaded ngspice jobs at once. TRIM_BENCH_JOBS lowers it on a shared machine.
+JOBS = int(os.environ.get("TRIM_BENCH_JOBS", "4"))
+
+# A read runs until the eleventh rising edge, which comes at most eleven periods after the start, with 5 % and
+# 0.2 us to spare. The first read at each temperature is sized for a part at the slow end of the gain word.
+PERIODS_RUN = 11
+WINDOW_MARGIN = 1.05
+WINDOW_SPARE_US = 0.2
+SLOWEST_PART = 1.45
 
 
 class BenchError(RuntimeError):
@@ -30,91 +41,139 @@ def pins(gain_code, offset_code):
     return "\n".join(lines)
 
 
-def frequency_mhz(work, label, temp_c, gain_code, offset_code):
-    """Eight oscillator periods of the front end, as in the resolution bench.
-
-    A run whose operating point missed the running state is repeated as a wake-up, with en_a rising at
-    5 us, and its eight periods are taken after 70 us. The core's start-up is armed only by power-down, so
-    from an operating point at rest with en_a high it would not start. Each window holds eleven periods at
-    0.3 MHz, which the lowest gain code reaches at ss_cold and -10 C.
-    """
-    try:
-        return run_periods(work, label, temp_c, gain_code, offset_code, 40e-6, 0.0)
-    except BenchError:
-        return run_periods(work, f"{label}_long", temp_c, gain_code, offset_code, 110e-6, 70e-6, enable_at=5e-6)
+def window_us(f_mhz):
+    return PERIODS_RUN * WINDOW_MARGIN / f_mhz + WINDOW_SPARE_US
 
 
-def run_periods(work, label, temp_c, gain_code, offset_code, stop, delay, enable_at=None):
-    half = float(os.environ["SIGNOFF_VDD"]) / 2
-    if enable_at is None:
-        enable = "Ren vdd en_a 1k"
-    else:
-        enable = f"Ven en_src 0 pwl(0 0 {enable_at} 0 {enable_at + 2e-9} {{vdd}})\nRen en_src en_a 1k"
-    deck = work / f"{label}.sp"
-    deck.write_text(f"""* trim bench run {label}
+class Read:
+    """One front-end run from its own operating point: eight periods after the first two."""
+
+    def __init__(self, label, temp_c, gain_code, offset_code, expected_mhz):
+        self.label = label
+        self.temp_c = temp_c
+        self.gain_code = gain_code
+        self.offset_code = offset_code
+        self.stop_us = window_us(expected_mhz)
+
+    def deck(self):
+        half = float(os.environ["SIGNOFF_VDD"]) / 2
+        return f"""* trim bench read {self.label}
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
 .include {KIT_CELLS}
-.include {ROOT}/spice/thermo_afe.spice
-.temp {temp_c}
-{pins(gain_code, offset_code)}
-.option klu trtol=1
-.ic v(xafe.iosc)=0
-Vdd vdd 0 {{vdd}}
-{enable}
-xafe vdd 0 en_a vth osc tg0 tg1 tg2 tg3 tg4 tg5 tg6 to0 to1 to2 to3 to4 to5 thermo_afe
-xload osc 0 0 vdd vdd osc_load sky130_fd_sc_hd__buf_1
+.include {ROOT}/benches/include/afe_front.spice
+.temp {self.temp_c}
+{pins(self.gain_code, self.offset_code)}
 .control
 set num_threads=1
 save v(osc)
-tran 10n {stop}
-meas tran eight trig v(osc) val={half} td={delay} rise=3 targ v(osc) val={half} td={delay} rise=11
+tran 10n {self.stop_us:.3f}u
+meas tran first when v(osc)={half} rise=1
+meas tran eight trig v(osc) val={half} rise=3 targ v(osc) val={half} rise=11
+echo "first_edge = $&first"
 echo "eight_periods = $&eight"
 .endc
 .end
-""")
-    log = work / f"{label}.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text()
-    match = re.search(r"^eight_periods = ([0-9.eE+-]+)\s*$", text, re.MULTILINE)
-    if result.returncode != 0 or match is None or re.search(r"^Error", text, re.MULTILINE):
-        raise BenchError(f"run {label} gave no eight periods; see {log}")
-    return 8 / float(match.group(1)) / 1e6
+"""
+
+    def run(self, work):
+        deck = work / f"{self.label}.sp"
+        deck.write_text(self.deck())
+        log = work / f"{self.label}.log"
+        environment = dict(os.environ, ROOT=str(ROOT))
+        with open(log, "w") as handle:
+            result = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, stdout=handle,
+                                    stderr=subprocess.STDOUT, env=environment)
+        text = log.read_text()
+        eight = re.search(r"^eight_periods = ([0-9.eE+-]+)\s*$", text, re.MULTILINE)
+        first = re.search(r"^first_edge = ([0-9.eE+-]+)\s*$", text, re.MULTILINE)
+        if result.returncode != 0 or re.search(r"^Error", text, re.MULTILINE):
+            raise BenchError(f"read {self.label} failed in ngspice; see {log}")
+        if eight is None or first is None:
+            raise BenchError(f"read {self.label} gave no eight periods in {self.stop_us:.1f} us; see {log}")
+        period = float(eight.group(1)) / 8
+        if float(first.group(1)) > 2 * period:
+            raise BenchError(f"read {self.label} started late (first edge at {float(first.group(1)) * 1e6:.2f} us, "
+                             f"period {period * 1e6:.3f} us), so the front end was at rest; see {log}")
+        self.f_mhz = 1e-6 / period
+        self.count = round(self.f_mhz * trim.WINDOW_FINE_US)
+        return self
 
 
-def count(f_mhz):
-    return round(f_mhz * trim.WINDOW_FINE_US)
+def run_all(reads, work):
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        futures = [pool.submit(read.run, work) for read in reads]
+        return [future.result() for future in futures]
+
+
+def slowest_mid_mhz(temp_c):
+    units = trim.GAIN_FIXED_UNITS + trim.GAIN_MID
+    return trim.nominal_mhz(temp_c) * units / (units - 16) / SLOWEST_PART
+
+
+def gain_leg_mhz(f_mhz, bit):
+    units = trim.GAIN_FIXED_UNITS + trim.GAIN_MID
+    return f_mhz * (units + trim.flipped(trim.GAIN_MID, bit) * 2**bit) / units
+
+
+def offset_leg_mhz(f_mhz, bit):
+    # Bits 0 to 4 add offset legs, which take at most 16 % off at -10 C.
+    return f_mhz * (1 - 0.01 * 2**bit) if trim.flipped(trim.OFFSET_MID, bit) > 0 else f_mhz
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--legs", action="store_true", help="also read each trim bit flipped at the first temperature")
-    args = parser.parse_args()
+    parser.add_argument("--legs", action="store_true", help="no effect; every leg is read at both temperatures")
+    parser.parse_args()
     work = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        readings = [(t, count(frequency_mhz(work, f"mid_{t:g}", t, trim.GAIN_MID, trim.OFFSET_MID)))
-                    for t in TRIM_TEMPERATURES]
-        gain_legs = offset_legs = None
-        if args.legs:
-            t1 = TRIM_TEMPERATURES[0]
-            gain_legs = [count(frequency_mhz(work, f"gain_bit{i}", t1, trim.GAIN_MID ^ (1 << i), trim.OFFSET_MID))
-                         for i in range(trim.GAIN_BITS)]
-            offset_legs = [count(frequency_mhz(work, f"offset_bit{i}", t1, trim.GAIN_MID, trim.OFFSET_MID ^ (1 << i)))
-                           for i in range(trim.OFFSET_BITS)]
-        gain_code, offset_code, predicted = trim.fit(trim.Part(readings, trim.WINDOW_FINE_US, gain_legs, offset_legs))
-        errors = []
-        for t in CHECK_TEMPERATURES:
-            reading = trim.reading_c(count(frequency_mhz(work, f"check_{t:g}", t, gain_code, offset_code))
-                                     / trim.WINDOW_FINE_US)
-            errors.append(reading - t)
-            print(f"check at {t:g} C reads {reading:.3f} C")
+        mids = run_all([Read(f"mid_{t:g}", t, trim.GAIN_MID, trim.OFFSET_MID, slowest_mid_mhz(t))
+                        for t in trim.TRIM_TEMPERATURES], work)
+
+        legs = []
+        for mid in mids:
+            t = mid.temp_c
+            legs += [Read(f"gain_bit{i}_{t:g}", t, trim.GAIN_MID ^ (1 << i), trim.OFFSET_MID,
+                          gain_leg_mhz(mid.f_mhz, i)) for i in range(trim.GAIN_BITS)]
+            legs += [Read(f"offset_bit{i}_{t:g}", t, trim.GAIN_MID, trim.OFFSET_MID ^ (1 << i),
+                          offset_leg_mhz(mid.f_mhz, i)) for i in range(trim.OFFSET_BITS)]
+        legs = run_all(legs, work)
+
+        readings = []
+        for mid in mids:
+            own = [r for r in legs if r.temp_c == mid.temp_c]
+            readings.append(trim.Reading(mid.temp_c, mid.count, [r.count for r in own[:trim.GAIN_BITS]],
+                                         [r.count for r in own[trim.GAIN_BITS:]], trim.WINDOW_FINE_US))
+        part = trim.Part(readings, trim.WINDOW_FINE_US)
+        first_gain, first_offset, first_predicted = trim.fit(part)
+
+        hot = trim.TRIM_TEMPERATURES[1]
+        expected = part.predicted_mhz(hot, first_gain, first_offset)
+        correction = run_all([Read(f"correction_{hot:g}", hot, first_gain, first_offset, expected)], work)[0]
+        part.correct(first_gain, first_offset, correction.count)
+        gain_code, offset_code, predicted = trim.fit(part)
+
+        checks = run_all([Read(f"check_{t:g}", t, gain_code, offset_code, trim.nominal_mhz(t))
+                          for t in CHECK_TEMPERATURES], work)
     except (BenchError, trim.TrimError) as error:
         sys.exit(f"trim bench: {error}")
+
+    for mid in mids:
+        print(f"mid codes at {mid.temp_c:g} C: count {mid.count}")
+    print(f"first codes {first_gain} and {first_offset} (predicted {first_predicted:.3f} C), count {correction.count} "
+          f"at {hot:g} C against {expected * trim.WINDOW_FINE_US:.1f} predicted")
+    errors = []
+    for check in checks:
+        reading = trim.reading_c(check.count / trim.WINDOW_FINE_US)
+        errors.append(reading - check.temp_c)
+        print(f"check at {check.temp_c:g} C: count {check.count}, reads {reading:.3f} C")
+    print(f"dead_time_ns = {part.dead_time * 1e3:.2f}")
     print(f"gain_code = {gain_code}")
     print(f"offset_code = {offset_code}")
     print(f"predicted_error_degc = {predicted:.3f}")
     print(f"error_max_degc = {abs(trim.worst(errors)):.3f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"CPU time of the {len(mids) + len(legs) + 1 + len(checks)} reads: {usage.ru_utime + usage.ru_stime:.0f} s")
 
 
 if __name__ == "__main__":

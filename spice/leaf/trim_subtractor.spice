@@ -1,4 +1,4 @@
-* trim subtractor, I_OSC = G (I_PTAT + I_CC - O I_OFF) (typed out by spice/leaf/generators/offset_subtractor_gen.py with offset_subtractor.json)
+* trim subtractor, I_OSC = G (I_PTAT + I_CC - O I_OFF)
 .subckt trim_subtractor vdd vss en_a iptat ioff tg0 tg1 tg2 tg3 tg4 tg5 tg6 to0 to1 to2 to3 to4 to5 iosc
 * enable complement
 XEN_P en_b en_a vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
@@ -77,12 +77,12 @@ XPUSH_2 push_mid loop_a vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=32 nf=32 ad=4.64 a
 XPUSH_3 push_mid loop_a vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=32 nf=32 ad=4.64 as=4.93 pd=41.28 ps=43.86 mult=1 m=1
 * I_PTAT copy cascode
 XPUSH_C diff bias_cp push_mid vdd sky130_fd_pr__pfet_01v8 L=1 W=32 nf=32 ad=4.64 as=4.93 pd=41.28 ps=43.86 mult=1 m=1
-* subtraction node diode, cascode stacked on it
-XDIFF_D_M diff_gate diff_gate vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=115 nf=115 ad=16.82 as=16.82 pd=149.64 ps=149.64 mult=1 m=1
-XDIFF_D_C diff diff diff_gate vss sky130_fd_pr__nfet_01v8 L=0.5 W=29 nf=29 ad=4.35 as=4.35 pd=38.7 ps=38.7 mult=1 m=1
-* fixed gain leg
-XGAIN_F_M gain_f_b diff_gate vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=116 nf=116 ad=16.82 as=17.11 pd=149.64 ps=152.22 mult=1 m=1
-XGAIN_F_C gain diff gain_f_b vss sky130_fd_pr__nfet_01v8 L=0.5 W=29 nf=29 ad=4.35 as=4.35 pd=38.7 ps=38.7 mult=1 m=1
+* Subtraction node diode, 118 units, so that the typical part's gain (136 + 48 units) is the one that 180 over 115 gave.
+XDIFF_D_M diff_gate diff_gate vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=118 nf=118 ad=17.11 as=17.4 pd=152.22 ps=154.8 mult=1 m=1
+XDIFF_D_C diff diff diff_gate vss sky130_fd_pr__nfet_01v8 L=0.5 W=30 nf=30 ad=4.35 as=4.64 pd=38.7 ps=41.28 mult=1 m=1
+* Fixed gain leg of 136 units, so the word spans 0.74 to 1.43 of the typical part's gain with that part near code 48.
+XGAIN_F_M gain_f_b diff_gate vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=136 nf=136 ad=19.72 as=20.01 pd=175.44 ps=178.02 mult=1 m=1
+XGAIN_F_C gain diff gain_f_b vss sky130_fd_pr__nfet_01v8 L=0.5 W=34 nf=34 ad=4.93 as=5.22 pd=43.86 ps=46.44 mult=1 m=1
 * gain trim legs, binary
 XGAIN_0_M gain_0_b diff_gate vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 XGAIN_0_S gain_0_s tg0 gain_0_b vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1

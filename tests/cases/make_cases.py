@@ -31,6 +31,8 @@ def main():
     write("short.txt", [(t, t + 273.15) for t in TEMPERATURES if t <= 60], "stops at 60 C")
 
     bow = [(t, 0.45 * (1 - ((t - 42.5) / 82.5) ** 2)) for t in TEMPERATURES]
+    write("nominal_line.txt", [(t, 0.5 + (t + 40) / 165) for t in TEMPERATURES],
+          "nominal oscillator frequency in MHz, no bow")
     write("nominal_curve.txt", [(t, 0.5 + (t + 40) / 165 - b / 165) for t, b in bow],
           "nominal oscillator frequency in MHz at mid codes, 0.45 C of bow")
 
