@@ -6,53 +6,122 @@ Every part is trimmed at two temperatures so that its count follows the nominal 
    f = 0.5 MHz + (T + 40 C) · 1 MHz / 165 C
 
 which reads back as T = -40 C + 165 C · (count / W − 0.5 MHz) / 1 MHz, with W = 1638.4 us in the fine range.
-The gain word moves the slope, because it scales the whole subtracted current, and the offset word moves the
-zero of that current, T0, by about 0.63 C a code.
+The gain word scales the whole subtracted current, so it sets the slope. The offset word moves the zero of
+that current, T0, by about 0.63 C a code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Word
+     - Bits
+     - Read at
+     - Reaches
+     - Step
+   * - trim_gain
+     - 7
+     - 64
+     - 0.74 to 1.43 of the typical part's gain, which sits near code 48
+     - 0.54 %
+   * - trim_offset
+     - 6
+     - 32
+     - T0 moved by about ±20 C
+     - 0.63 C
+
+The gain word has a fixed leg of 136 units beside its binary legs of 1 to 64 units. With the typical part at
+code 48 (184 units) the word reaches 136/184 = 0.74 and 263/184 = 1.43 of that part's gain, which covers the
+0.79 that the ff_hot part needs and the 1.32 of the ss_cold part, with 6 % more either way for mismatch.
 
 Trim temperatures
 -----------------
 
 We trim at -10 C and 100 C. For a bow that is close to a parabola over -40 to 125 C, a straight line through
 the two Chebyshev points of the range (about -16 C and 101 C) leaves the smallest worst error, and -10 C and
-100 C are close to them while staying easy to hold in a test handler. The trim bench
-(``scripts/trim_bench.py``) uses the same pair.
+100 C are close to them while staying easy to hold in a test handler.
 
 Steps
 -----
 
-1. Set the mid codes, trim_gain = 64 and trim_offset = 32, and read a fine-range count at -10 C.
-2. At -10 C, read one more count with each of the 13 trim bits flipped from its mid-code value. These counts
-   give the weight of every leg of this part, so the mismatch of the legs that the new codes switch does not
-   go into the error. They can be left out, in which case ``trim.py`` uses nominal weights.
-3. Read a fine-range count at 100 C with the mid codes.
-4. Write the readings into a part file and run ``python3 scripts/trim.py part.toml``. It prints trim_gain,
-   trim_offset and the predicted worst error. It refuses a part whose codes would fall outside the words'
-   ranges, and a part whose count does not rise with temperature.
+1. At -10 C, read a fine-range count with the mid codes (trim_gain = 64, trim_offset = 32), and one more with
+   each of the 13 trim bits flipped from its mid-code value.
+2. At 100 C, read the same 14 counts.
+3. Run ``python3 scripts/trim.py part.toml`` on the 28 counts. It prints the fitted dead time, trim_gain,
+   trim_offset and the predicted worst error.
+4. Still at 100 C, read one count with those codes and add it to the part file as ``[correction]``. Run
+   ``trim.py`` again, and write the codes that it prints now.
 
-A part file looks like this (counts are fine-range counts). These readings are those of the trim bench at
-ff_hot, from a ``signoff sim`` run of the present circuit, and ``trim.py`` gives trim_gain = 27 and
-trim_offset = 43 for them:
+``trim.py`` refuses a part whose codes would fall outside the words' ranges, a part whose count does not rise
+with temperature, and readings where a flipped bit leaves the count unchanged or moves it the wrong way.
+
+A part file looks like this:
 
 .. code-block:: toml
 
    [[reading]]
    temp_c = -10.0
-   count = 1504
+   count = 1479
+   gain = [1488, 1494, 1511, 1538, 1598, 1715, 1007]    # bit 0 to 6 flipped
+   offset = [1467, 1456, 1434, 1397, 1319, 1793]        # bit 0 to 5 flipped
    [[reading]]
    temp_c = 100.0
-   count = 2875
-   [legs]
-   gain = [1514, 1522, 1540, 1572, 1638, 1770, 972]     # bit 0 to 6 flipped, at -10 C
-   offset = [1493, 1484, 1464, 1429, 1357, 1795]        # bit 0 to 5 flipped, at -10 C
-
-An optional ``bow`` list of ``[temp_c, bow_c]`` pairs gives the design's own bow at mid codes (the reading error
-against its chord, from the sweep of the nominal design). With it, the fit takes the bow out of the two readings
-and minimises the worst error over the listed temperatures instead of at the ends of the range.
+   count = 2880
+   gain = [2896, 2911, 2941, 2997, 3110, 3334, 1969]
+   offset = [2868, 2860, 2840, 2804, 2731, 3175]
+   [correction]
+   gain_code = 18
+   offset_code = 35
+   count = 2207
 
 How the codes are chosen
 ------------------------
 
-The two mid-code readings give the part's slope and its frequency at -10 C. The gain code is the one whose
-gain, relative to the mid code, brings the slope to 1 MHz / 165 C. The offset code then shifts the line onto the
-nominal one at -10 C. Both codes come from a search over all 128 × 64 pairs that minimises the predicted worst
-error, so the gain and offset lattices are traded against each other.
+``trim.py`` works on periods. The oscillator's period is C·V_TH / I_OSC + t_d, and I_OSC is linear in the
+legs: the gain legs scale it, and the offset legs subtract from it before the gain. A gain leg takes the same
+share of the gain at both temperatures, while an offset leg carries a copy of I_OFF, which goes as 1/R(T) and
+so is about 6 % smaller at 100 C than at -10 C. The dead time is therefore fitted as the one value for which
+every gain leg takes the same share of the gain at -10 C and at 100 C. With that t_d each count gives its
+charge current exactly, and so the mid-code current and the weight of every leg at each temperature. Between
+and beyond the trim temperatures these are taken on a straight line.
+
+The codes come from a search over all 128 × 64 pairs that minimises the predicted worst error at every 5 C from
+-40 to 125 C, so the gain and offset steps are traded against each other. The correction count at 100 C then
+scales the model's current at 100 C so that it meets that count, and the search is run again. The count at
+-10 C is not repeated, because the part has left that temperature.
+
+Worked example
+--------------
+
+The part file above is the trim bench at ff_hot (``signoff sim`` of the trim bench on the schematic). The
+fit gave t_d = 13.6 ns and first codes 18 and 35. With those codes the part counted 2207 at 100 C against
+2209 predicted, 0.1 % apart, and the corrected search kept the same codes. The part then read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - Count
+     - Reads
+   * - -40 C
+     - 819
+     - -40.02 C
+   * - 27 C
+     - 1482
+     - 26.75 C
+   * - 125 C
+     - 2478
+     - 127.05 C
+
+The model predicted at most 0.49 C off, and the part is 2.05 C high at 125 C. That is the hot-end upturn of
+I_OSC, which the model takes as a straight line (``doc/notes/curvature.rst``).
+
+The trim bench
+--------------
+
+``scripts/trim_bench.py`` runs the same procedure on the front end at each corner. Every count comes from its
+own run, which starts from the operating point with the capacitor empty and times eight periods after the
+first two. A run whose first edge comes later than two periods, or that has no eleventh rising edge, means
+that the front end was at rest, and fails the bench. The window of each run is eleven periods of its
+expected frequency with 5 % to spare, taken from the mid-code count at that temperature, the model, or the
+nominal line for the checks. The runs go four at a time as single-threaded ngspice jobs. That is 28 counts,
+the correction count and checks at -40, 27 and 125 C, 32 runs in all. The bench prints the error at the
+checks as error_max_degc. At ff_hot one whole trim took 22.6 CPU-minutes, with 15 % more window than now.

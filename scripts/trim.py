@@ -142,7 +142,7 @@ class Part:
             raise TrimError(f"dead time fit gives {dead_time * 1e3:.1f} ns, not a dead time of this oscillator")
         return dead_time
 
-    def _at(self, temp_c, name):
+    def at(self, temp_c, name):
         cold, hot = getattr(self.cold, name), getattr(self.hot, name)
         scale = 1.0 if name == "gain_weights" else self.hot_scale
         if isinstance(cold, list):
@@ -152,15 +152,15 @@ class Part:
     def gain_ratio(self, temp_c, code):
         """G(code) / G(mid code)."""
         return 1.0 + sum((b - m) * w for b, m, w in zip(bits(code, GAIN_BITS), bits(GAIN_MID, GAIN_BITS),
-                                                        self._at(temp_c, "gain_weights")))
+                                                        self.at(temp_c, "gain_weights")))
 
     def offset_current(self, temp_c, code):
         """Current taken off at the mid gain by moving the offset code from mid."""
         return sum((b - m) * w for b, m, w in zip(bits(code, OFFSET_BITS), bits(OFFSET_MID, OFFSET_BITS),
-                                                  self._at(temp_c, "offset_weights")))
+                                                  self.at(temp_c, "offset_weights")))
 
     def current(self, temp_c, gain_code, offset_code):
-        net = self._at(temp_c, "current") - self.offset_current(temp_c, offset_code)
+        net = self.at(temp_c, "current") - self.offset_current(temp_c, offset_code)
         return self.gain_ratio(temp_c, gain_code) * net
 
     def predicted_mhz(self, temp_c, gain_code, offset_code):
@@ -190,7 +190,7 @@ def check_ranges(part):
     temps = [part.cold.temp_c, part.hot.temp_c]
     cold_shift = [part.offset_current(temps[0], c) for c in (0, 2**OFFSET_BITS - 1)]
     hot_shift = [part.offset_current(temps[1], c) for c in (0, 2**OFFSET_BITS - 1)]
-    currents = [part._at(t, "current") for t in temps]
+    currents = [part.at(t, "current") for t in temps]
 
     # Continuous offset x in codes from mid and gain g: g (I_k - x q_k) = target_k at both temperatures.
     q_cold = (cold_shift[1] - cold_shift[0]) / (2**OFFSET_BITS - 1)
@@ -215,7 +215,7 @@ def check_ranges(part):
 def fit(part, temps=CHECK_TEMPERATURES):
     """The gain and offset codes whose predicted worst error over -40 to 125 C is least."""
     check_ranges(part)
-    nets = [[part._at(t, "current") - part.offset_current(t, code) for code in range(2**OFFSET_BITS)]
+    nets = [[part.at(t, "current") - part.offset_current(t, code) for code in range(2**OFFSET_BITS)]
             for t in temps]
     best = None
     for gain_code in range(2**GAIN_BITS):

@@ -87,10 +87,11 @@ echo "eight_periods = $&eight"
         text = log.read_text()
         eight = re.search(r"^eight_periods = ([0-9.eE+-]+)\s*$", text, re.MULTILINE)
         first = re.search(r"^first_edge = ([0-9.eE+-]+)\s*$", text, re.MULTILINE)
+        if eight is None or first is None:
+            raise BenchError(f"read {self.label} gave no eight periods in {self.stop_us:.1f} us, so the front end "
+                             f"was at rest or the run failed; see {log}")
         if result.returncode != 0 or re.search(r"^Error", text, re.MULTILINE):
             raise BenchError(f"read {self.label} failed in ngspice; see {log}")
-        if eight is None or first is None:
-            raise BenchError(f"read {self.label} gave no eight periods in {self.stop_us:.1f} us; see {log}")
         period = float(eight.group(1)) / 8
         if float(first.group(1)) > 2 * period:
             raise BenchError(f"read {self.label} started late (first edge at {float(first.group(1)) * 1e6:.2f} us, "

@@ -67,3 +67,8 @@ Open items
    At ss_cold and 0.75 uA t_d is 11.7 ns, over the 10 ns budget, and the early trip no longer offsets any of
    it. The swing at ff_hot still falls by about 1 mV from 100 to 125 C in the front end, which is 0.5 C at
    125 C after trim.
+
+   The ramp node itself leaks little. In a running front end at ff_hot and mid codes, averaged over the ramp
+   between resets, the reset switch takes 0.07 nA at 100 C and 0.19 nA at 125 C, the dummy's junctions 0.01 and
+   0.05 nA and the power-down hold 0.01 and 0.03 nA, against an I_OSC of 800 and 895 nA. That is 0.03 % at
+   125 C, so the ramp node does not cause the hot-end upturn of I_OSC (``doc/notes/curvature.rst``).

@@ -53,14 +53,29 @@ Slow wake-up and surge
 Gain range short at ss_cold
    With a fixed gain leg of 170 units against 64 for the mid code, the gain word spanned 0.73 to 1.27 of the
    mid gain, and the part at ss_cold needed 1.285. After the oscillator changes it needs 1.324. The fixed
-   leg is now 116 units and the subtraction diode 115, so the word spans 0.64 to 1.36 of a mid gain that is
-   0.3 % above the old one. One code is 0.56 % of gain instead of 0.43 %, which moves the ends of the range by
-   at most 0.46 C after trim.
+   leg went to 116 units and the subtraction diode to 115, so the word spanned 0.64 to 1.36 of a mid gain
+   that was 0.3 % above the old one, which left it off centre (see below).
 
 Output mirror ratio at 125 C
    At ff and 125 C the input cascode of the output mirror had 47 mV across it, so the mirror's input device
    sat about 90 mV nearer its source than the output device. The ratio rose by 0.35 % from -40 to 125 C and put
    an upturn on I_OSC at the hot end (local slope 12 % above average over 120 to 125 C). The mirror devices
    are now L = 16 instead of 8, which took δ at ff_hot from 1.88 to 1.60 % in a block run with a
-   tight-tolerance DC sweep. The sweep bench of the CI run gives 1.65 % at ff_hot on the present circuit. We
-   have not checked how much of the ratio error is left.
+   tight-tolerance DC sweep.
+
+Hot-end upturn is not in the subtractor
+   With L = 16 the local slope of I_OSC still rose 10.5 % from 90 to 125 C at ff_hot. Every branch current of
+   the subtractor at 90 to 125 C, from the sweep bench's circuit, showed that it comes in with I_PTAT, and I_CC
+   doubles it. From 100 to 125 C the gain mirror's ratio moves by 0.16 % and the offset legs stay straight.
+   With the junction areas of every subtractor device set to zero the upturn was unchanged, and with those of
+   the core's peaking output node (mp2_d) set to zero it was gone. The runs are in
+   ``doc/notes/curvature.rst``. No subtractor device was changed for it.
+
+Gain word off centre
+   With a fixed leg of 116 units the word spanned 0.644 to 1.35 of the gain at its mid code, and the typical
+   part sat near mid code, so a part needing more than 1.35 (the ss_cold part needs 1.32, and three sigma of
+   mismatch adds 6 %) was refused while about 15 codes at the bottom were never used. The fixed leg is now 136
+   units and the subtraction diode 118, so the typical part's gain, 184 / 118, is within 0.4 % of the old
+   180 / 115 and sits at code 48. The word reaches 0.74 to 1.43 of it in steps of 0.54 %. At the mid code the
+   gain is 8.7 % above the typical part's, so the mid-code I_OSC is that much higher in the benches that run
+   at mid codes (0.302 to 0.895 uA in the sweep at ff_hot, where δ read 1.72 %).
