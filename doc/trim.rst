@@ -20,17 +20,19 @@ that current, T0, by about 0.63 C a code.
    * - trim_gain
      - 7
      - 64
-     - 0.74 to 1.43 of the typical part's gain, which sits near code 48
-     - 0.54 %
+     - 0.70 to 1.40 of the tt part's gain, which sits near code 54
+     - 0.55 %
    * - trim_offset
      - 6
      - 32
      - T0 moved by about ±20 C
      - 0.63 C
 
-The gain word has a fixed leg of 136 units beside its binary legs of 1 to 64 units. With the typical part at
-code 48 (184 units) the word reaches 136/184 = 0.74 and 263/184 = 1.43 of that part's gain, which covers the
-0.79 that the ff_hot part needs and the 1.32 of the ss_cold part, with 6 % more either way for mismatch.
+The gain word has a fixed leg of 127 units beside its binary legs of 1 to 64 units, after a subtraction diode
+of 104 units. Relative to the tt part, the ff_hot part needs 0.75 of the gain and the ss_cold part 1.27, and
+three sigma of mismatch adds 6 % either way, so the word must reach 0.70 to 1.35. The tt part needs about 182
+units (code 54), and the word reaches 127/182 = 0.70 and 254/182 = 1.40 of that. The ff_hot end has no
+margin beyond three sigma.
 
 Trim temperatures
 -----------------
@@ -83,10 +85,13 @@ every gain leg takes the same share of the gain at -10 C and at 100 C. With that
 charge current exactly, and so the mid-code current and the weight of every leg at each temperature. Between
 and beyond the trim temperatures these are taken on a straight line.
 
-The codes come from a search over all 128 × 64 pairs that minimises the predicted worst error at every 5 C from
--40 to 125 C, so the gain and offset steps are traded against each other. The correction count at 100 C then
-scales the model's current at 100 C so that it meets that count, and the search is run again. The count at
--10 C is not repeated, because the part has left that temperature.
+The codes come from a search over all 128 × 64 pairs that minimises the predicted worst error at -10 C and
+100 C, so the gain and offset steps are traded against each other there. The model's current is a straight
+line in temperature and the part's is not, so away from the trim temperatures the model only estimates the
+error, and ``trim.py`` prints that estimate over -40 to 125 C as predicted_error_degc. A search over the
+whole range traded the ends of the range against a bow that the part did not have. The correction count at
+100 C then scales the model's current at 100 C so that it meets that count, and the search is run again. The
+count at -10 C is not repeated, because the part has left that temperature.
 
 Worked example
 --------------

@@ -10,7 +10,7 @@ GAIN_BITS = 7
 OFFSET_BITS = 6
 GAIN_MID = 64
 OFFSET_MID = 32
-GAIN_FIXED_UNITS = 136
+GAIN_FIXED_UNITS = 127
 WINDOW_FINE_US = 1638.4
 TRIM_TEMPERATURES = (-10.0, 100.0)
 
@@ -212,8 +212,13 @@ def check_ranges(part):
                         f"{2**OFFSET_BITS - 1}")
 
 
-def fit(part, temps=CHECK_TEMPERATURES):
-    """The gain and offset codes whose predicted worst error over -40 to 125 C is least."""
+def fit(part, temps=TRIM_TEMPERATURES):
+    """The gain and offset codes whose predicted worst error at the trim temperatures is least.
+
+    The model's current is a straight line in temperature, and the part's is not, so away from the trim
+    temperatures the model only estimates the error. Codes chosen over the whole range traded the ends of
+    the range against a bow that the part did not have.
+    """
     check_ranges(part)
     nets = [[part.at(t, "current") - part.offset_current(t, code) for code in range(2**OFFSET_BITS)]
             for t in temps]
@@ -231,6 +236,11 @@ def fit(part, temps=CHECK_TEMPERATURES):
             if best is None or abs(error) < abs(best[2]):
                 best = (gain_code, offset_code, error)
     return best
+
+
+def predicted_error(part, gain_code, offset_code, temps=CHECK_TEMPERATURES):
+    """The model's worst error over -40 to 125 C with these codes."""
+    return worst([reading_c(part.predicted_mhz(t, gain_code, offset_code)) - t for t in temps])
 
 
 def read_part(path):
@@ -280,7 +290,7 @@ def main():
     print(f"dead_time_ns = {part.dead_time * 1e3:.2f}")
     print(f"trim_gain = {gain_code}")
     print(f"trim_offset = {offset_code}")
-    print(f"predicted_error_degc = {error:.3f}")
+    print(f"predicted_error_degc = {predicted_error(part, gain_code, offset_code):.3f}")
 
 
 if __name__ == "__main__":

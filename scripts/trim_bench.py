@@ -146,13 +146,14 @@ def main():
             readings.append(trim.Reading(mid.temp_c, mid.count, [r.count for r in own[:trim.GAIN_BITS]],
                                          [r.count for r in own[trim.GAIN_BITS:]], trim.WINDOW_FINE_US))
         part = trim.Part(readings, trim.WINDOW_FINE_US)
-        first_gain, first_offset, first_predicted = trim.fit(part)
+        first_gain, first_offset, _ = trim.fit(part)
 
         hot = trim.TRIM_TEMPERATURES[1]
         expected = part.predicted_mhz(hot, first_gain, first_offset)
         correction = run_all([Read(f"correction_{hot:g}", hot, first_gain, first_offset, expected)], work)[0]
         part.correct(first_gain, first_offset, correction.count)
-        gain_code, offset_code, predicted = trim.fit(part)
+        gain_code, offset_code, _ = trim.fit(part)
+        predicted = trim.predicted_error(part, gain_code, offset_code)
 
         checks = run_all([Read(f"check_{t:g}", t, gain_code, offset_code, trim.nominal_mhz(t))
                           for t in CHECK_TEMPERATURES], work)
@@ -161,7 +162,7 @@ def main():
 
     for mid in mids:
         print(f"mid codes at {mid.temp_c:g} C: count {mid.count}")
-    print(f"first codes {first_gain} and {first_offset} (predicted {first_predicted:.3f} C), count {correction.count} "
+    print(f"first codes {first_gain} and {first_offset}, count {correction.count} "
           f"at {hot:g} C against {expected * trim.WINDOW_FINE_US:.1f} predicted")
     errors = []
     for check in checks:

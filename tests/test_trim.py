@@ -9,7 +9,7 @@ import trim  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
 WINDOW = trim.WINDOW_FINE_US
-TYPICAL_CODE = 48
+TYPICAL_CODE = 54
 HOT = trim.TRIM_TEMPERATURES[1]
 
 # res_high_po body, about 30 C
@@ -68,25 +68,25 @@ class ModelPart:
     def part(self):
         return trim.Part([self.reading(t) for t in trim.TRIM_TEMPERATURES], WINDOW)
 
-    def best_error(self):
-        """The least worst error that any pair of codes gives this part."""
+    def best_error(self, temps=trim.TRIM_TEMPERATURES):
+        """The least worst error at these temperatures that any pair of codes gives this part."""
         best = None
         for gain_code in range(2**trim.GAIN_BITS):
             for offset_code in range(2**trim.OFFSET_BITS):
-                error = trim.worst([trim.reading_c(self.f_mhz(t, gain_code, offset_code)) - t for t in self.curve])
+                error = trim.worst([trim.reading_c(self.f_mhz(t, gain_code, offset_code)) - t for t in temps])
                 if best is None or abs(error) < abs(best):
                     best = error
         return best
 
-    def trimmed(self, correct=True):
-        """Codes and the worst reading error after trim, over the curve's temperatures."""
+    def trimmed(self, correct=True, temps=None):
+        """Codes and the worst reading error after trim, over the curve's temperatures or the ones given."""
         read_hot = (lambda gain_code, offset_code: self.count(HOT, gain_code, offset_code)) if correct else None
         gain_code, offset_code, _ = trim.trim(self.part(), read_hot)
-        errors = [trim.reading_c(self.count(t, gain_code, offset_code) / WINDOW) - t for t in self.curve]
+        errors = [trim.reading_c(self.count(t, gain_code, offset_code) / WINDOW) - t for t in temps or self.curve]
         return gain_code, offset_code, trim.worst(errors)
 
 
-def test_typical_part_sits_near_code_48():
+def test_typical_part_sits_near_code_54():
     gain_code, offset_code, error = ModelPart().trimmed()
     assert abs(gain_code - TYPICAL_CODE) <= 1
     assert abs(offset_code - trim.OFFSET_MID) <= 1
@@ -98,7 +98,7 @@ def test_ends_of_the_gain_range_trim(gain_need):
     assert abs(ModelPart(gain_need).trimmed()[2]) <= 0.7
 
 
-@pytest.mark.parametrize("gain_need", [0.70, 1.46])
+@pytest.mark.parametrize("gain_need", [0.66, 1.46])
 def test_part_beyond_the_gain_range_is_refused(gain_need):
     with pytest.raises(trim.TrimError, match="gain out of range"):
         ModelPart(gain_need).trimmed()
@@ -110,12 +110,13 @@ def test_offset_out_of_range_is_refused():
 
 
 def test_dead_time_at_1p75_mhz_is_taken_out():
-    # The dead time bows the frequency of a straight current, and no codes take that out, so the trim is
-    # judged against the best codes for this part.
-    part = ModelPart(gain_need=0.91, dead_time_us=0.013, curve="nominal_line.txt")
+    # The dead time bows the frequency of a straight current, which no codes take out, so the part is judged
+    # at the trim temperatures against the best codes there.
+    part = ModelPart(gain_need=0.88, dead_time_us=0.013, curve="nominal_line.txt")
     assert part.f_mhz(125) == pytest.approx(1.75, abs=0.01)
     assert part.part().dead_time == pytest.approx(0.013, abs=0.003)
-    assert abs(part.trimmed()[2]) <= abs(part.best_error()) + 0.2
+    error = part.trimmed(temps=trim.TRIM_TEMPERATURES)[2]
+    assert abs(error) <= abs(part.best_error()) + 0.2
 
 
 def test_offset_legs_that_follow_the_resistor():

@@ -72,10 +72,14 @@ Hot-end upturn is not in the subtractor
    ``doc/notes/curvature.rst``. No subtractor device was changed for it.
 
 Gain word off centre
-   With a fixed leg of 116 units the word spanned 0.644 to 1.35 of the gain at its mid code, and the typical
-   part sat near mid code, so a part needing more than 1.35 (the ss_cold part needs 1.32, and three sigma of
-   mismatch adds 6 %) was refused while about 15 codes at the bottom were never used. The fixed leg is now 136
-   units and the subtraction diode 118, so the typical part's gain, 184 / 118, is within 0.4 % of the old
-   180 / 115 and sits at code 48. The word reaches 0.74 to 1.43 of it in steps of 0.54 %. At the mid code the
-   gain is 8.7 % above the typical part's, so the mid-code I_OSC is that much higher in the benches that run
-   at mid codes (0.302 to 0.895 uA in the sweep at ff_hot, where δ read 1.72 %).
+   With a fixed leg of 116 units the word spanned 0.644 to 1.35 of the gain at its mid code, so about 15 codes
+   at the bottom were never used while a slow part could be refused. A first re-centring (fixed leg 136 units,
+   diode 118) assumed that the tt part still needed the mid-code gain of the old word. The trim bench then
+   chose gain code 18 at ff_hot and 126 at ss_cold, one code from the top, and the mid-code counts at tt
+   (1080 at -10 C and 2139 at 100 C, with t_d of about 13 ns) gave a tt need of code 70. Against the tt part
+   that is 0.75 at ff_hot and 1.27 at ss_cold, because the dead time, 23 ns at ss_cold and 14 ns at ff_hot,
+   compresses the frequency as well. With three sigma of mismatch the word must reach 0.70 to 1.35. The fixed
+   leg is now 127 units and the diode 104, so the tt part sits near code 54, the word reaches 0.70 to 1.40 of
+   its gain, and a code is 0.55 % of gain. At the mid code the gain is 5 % above the tt part's, so the
+   mid-code I_OSC is that much higher in the benches that run at mid codes, and 17 % higher than with the
+   old word (180 units over 115).
