@@ -61,18 +61,18 @@ A part file looks like this:
 
    [[reading]]
    temp_c = -10.0
-   count = 1479
-   gain = [1488, 1494, 1511, 1538, 1598, 1715, 1007]    # bit 0 to 6 flipped
-   offset = [1467, 1456, 1434, 1397, 1319, 1793]        # bit 0 to 5 flipped
+   count = 1601
+   gain = [1611, 1619, 1639, 1670, 1736, 1869, 1067]    # bit 0 to 6 flipped
+   offset = [1589, 1578, 1554, 1514, 1429, 1943]        # bit 0 to 5 flipped
    [[reading]]
    temp_c = 100.0
-   count = 2880
-   gain = [2896, 2911, 2941, 2997, 3110, 3334, 1969]
-   offset = [2868, 2860, 2840, 2804, 2731, 3175]
+   count = 3116
+   gain = [3136, 3152, 3186, 3248, 3377, 3631, 2085]
+   offset = [3107, 3095, 3074, 3035, 2954, 3436]
    [correction]
-   gain_code = 18
-   offset_code = 35
-   count = 2207
+   gain_code = 9
+   offset_code = 36
+   count = 2206
 
 How the codes are chosen
 ------------------------
@@ -97,8 +97,8 @@ Worked example
 --------------
 
 The part file above is the trim bench at ff_hot (``signoff sim`` of the trim bench on the schematic). The
-fit gave t_d = 13.6 ns and first codes 18 and 35. With those codes the part counted 2207 at 100 C against
-2209 predicted, 0.1 % apart, and the corrected search kept the same codes. The part then read:
+fit gave t_d = 12.4 ns and first codes 9 and 36. With those codes the part counted 2206 at 100 C against 2209
+predicted, 0.14 % apart, and the corrected search kept the same codes. The part then read:
 
 .. list-table::
    :header-rows: 1
@@ -107,17 +107,18 @@ fit gave t_d = 13.6 ns and first codes 18 and 35. With those codes the part coun
      - Count
      - Reads
    * - -40 C
-     - 819
-     - -40.02 C
+     - 813
+     - -40.62 C
    * - 27 C
-     - 1482
-     - 26.75 C
+     - 1478
+     - 26.35 C
    * - 125 C
      - 2478
      - 127.05 C
 
-The model predicted at most 0.49 C off, and the part is 2.05 C high at 125 C. That is the hot-end upturn of
-I_OSC, which the model takes as a straight line (``doc/notes/curvature.rst``).
+At 125 C the part is 2.05 C high. That is the hot-end upturn of I_OSC, which comes from the core
+(``doc/notes/curvature.rst``). The model, whose current is a straight line in temperature, estimated at most
+0.77 C off over the range.
 
 The trim bench
 --------------
@@ -129,4 +130,4 @@ that the front end was at rest, and fails the bench. The window of each run is e
 expected frequency with 5 % to spare, taken from the mid-code count at that temperature, the model, or the
 nominal line for the checks. The runs go four at a time as single-threaded ngspice jobs. That is 28 counts,
 the correction count and checks at -40, 27 and 125 C, 32 runs in all. The bench prints the error at the
-checks as error_max_degc. At ff_hot one whole trim took 22.6 CPU-minutes, with 15 % more window than now.
+checks as error_max_degc. At ff_hot one whole trim took 21 CPU-minutes (1274 s) on a loaded machine.

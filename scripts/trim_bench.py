@@ -108,8 +108,9 @@ def run_all(reads, work):
 
 
 def slowest_mid_mhz(temp_c):
-    units = trim.GAIN_FIXED_UNITS + trim.GAIN_MID
-    return trim.nominal_mhz(temp_c) * units / (units - 16) / SLOWEST_PART
+    mid = trim.GAIN_FIXED_UNITS + trim.GAIN_MID
+    typical = trim.GAIN_FIXED_UNITS + trim.TYPICAL_GAIN_CODE
+    return trim.nominal_mhz(temp_c) * mid / typical / SLOWEST_PART
 
 
 def gain_leg_mhz(f_mhz, bit):

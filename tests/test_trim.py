@@ -9,7 +9,7 @@ import trim  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
 WINDOW = trim.WINDOW_FINE_US
-TYPICAL_CODE = 54
+TYPICAL_CODE = trim.TYPICAL_GAIN_CODE
 HOT = trim.TRIM_TEMPERATURES[1]
 
 # res_high_po body, about 30 C

@@ -149,6 +149,6 @@ The first trim model took every leg as a fixed frequency step read at -10 C. Tha
 and because the dead time makes the frequency less than proportional to I_OSC. Together with the upturn the
 part read 4.27 C off at 125 C. ``scripts/trim.py`` now works on periods, with the legs read at both
 temperatures, a fitted dead time and one correction count at 100 C (``doc/trim.rst``). In the trim bench at
-ff_hot on the re-centred gain word the fit gave t_d = 13.6 ns, the correction count at 100 C came within
-0.1 % of its prediction, and the checks read -0.02 C at -40 C, -0.25 C at 27 C and +2.05 C at 125 C. What is
-left at 125 C is the upturn.
+ff_hot, with the gain word as now built, the fit gave t_d = 12.4 ns, the correction count at 100 C came within
+0.14 % of its prediction, and the checks read -0.62 C at -40 C, -0.65 C at 27 C and +2.05 C at 125 C. What
+is left at 125 C is the upturn.
