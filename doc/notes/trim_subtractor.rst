@@ -82,4 +82,5 @@ Gain word off centre
    leg is now 127 units and the diode 104, so the tt part sits near code 54, the word reaches 0.70 to 1.40 of
    its gain, and a code is 0.55 % of gain. At the mid code the gain is 5 % above the tt part's, so the
    mid-code I_OSC is that much higher in the benches that run at mid codes, and 17 % higher than with the
-   old word (180 units over 115).
+   old word (180 units over 115). In the sweep bench at ff_hot it runs from 0.327 to 0.969 uA, and δ reads
+   1.70 %.
