@@ -131,3 +131,41 @@ expected frequency with 5 % to spare, taken from the mid-code count at that temp
 nominal line for the checks. The runs go four at a time as single-threaded ngspice jobs. That is 28 counts,
 the correction count and checks at -40, 27 and 125 C, 32 runs in all. The bench prints the error at the
 checks as error_max_degc. At ff_hot one whole trim took 21 CPU-minutes (1274 s) on a loaded machine.
+
+The bench on the schematic, with the gain word as now built, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - t_d fitted
+     - Codes
+     - Reads at -40, 27 and 125 C
+     - error_max_degc
+     - CPU
+   * - ff_hot
+     - 12.4 ns
+     - 9, 36
+     - -40.62, 26.35, 127.05 C
+     - 2.05 C
+     - 1274 s
+   * - ss_cold
+     - 17.4 ns
+     - 104, 26
+     - -41.03, 27.25, 125.75 C
+     - 1.03 C
+     - 925 s
+   * - tt
+     - not reached
+     - not reached
+     - not reached
+     - none, a read at rest
+     - not reached
+
+At tt and -10 C the operating point does not converge. Dynamic and true gmin stepping and source stepping
+all fail, ngspice falls back to a transient operating point, and the core lands either running or in its
+state at rest, since its start-up is armed only by power-down. In two runs of the bench one of the 14 reads
+at -10 C came up at rest (gain bit 2 with the earlier word, gain bit 4 with the present one), so the bench
+failed at tt. More iterations (itl1 up to 1000), more gmin or source steps, a 1 TΩ shunt on every node and
+node sets from a running read did not make the operating point converge in signoff's simulator settings.
+
