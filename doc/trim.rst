@@ -161,11 +161,23 @@ The bench on the schematic, with the gain word as now built, gave:
      - not reached
      - none, a read at rest
      - not reached
+   * - tt, mismatch sample 1
+     - not printed
+     - not printed
+     - at rest, 27.86, 125.85 C
+     - none, a read at rest
+     - not printed
+   * - tt, mismatch sample 2
+     - 6.8 ns
+     - 62, 17
+     - -39.42, 27.56, 125.75 C
+     - 0.75 C
+     - 876 s
 
 At tt and -10 C the operating point does not converge. Dynamic and true gmin stepping and source stepping
 all fail, ngspice falls back to a transient operating point, and the core lands either running or in its
 state at rest, since its start-up is armed only by power-down. In two runs of the bench one of the 14 reads
 at -10 C came up at rest (gain bit 2 with the earlier word, gain bit 4 with the present one), so the bench
-failed at tt. More iterations (itl1 up to 1000), more gmin or source steps, a 1 TΩ shunt on every node and
+failed at tt, and in mismatch sample 1 the check at -40 C came up at rest. More iterations (itl1 up to 1000), more gmin or source steps, a 1 TΩ shunt on every node and
 node sets from a running read did not make the operating point converge in signoff's simulator settings.
 
