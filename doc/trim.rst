@@ -174,10 +174,11 @@ The bench on the schematic, with the gain word as now built, gave:
      - 0.75 C
      - 876 s
 
-At tt and -10 C the operating point does not converge. Dynamic and true gmin stepping and source stepping
-all fail, ngspice falls back to a transient operating point, and the core lands either running or in its
-state at rest, since its start-up is armed only by power-down. In two runs of the bench one of the 14 reads
-at -10 C came up at rest (gain bit 2 with the earlier word, gain bit 4 with the present one), so the bench
-failed at tt, and in mismatch sample 1 the check at -40 C came up at rest. More iterations (itl1 up to 1000), more gmin or source steps, a 1 TΩ shunt on every node and
-node sets from a running read did not make the operating point converge in signoff's simulator settings.
+At tt and -10 C the operating point does not converge. Dynamic and true gmin stepping and source stepping all
+fail, ngspice falls back to a transient operating point, and the core lands either running or in its state at
+rest, since its start-up is armed only by power-down. In two runs of the bench one of the 14 reads at -10 C
+came up at rest (gain bit 2 with the earlier word, gain bit 4 with the present one), so the bench failed at
+tt, and in mismatch sample 1 the check at -40 C came up at rest. More iterations (itl1 up to 1000), more gmin
+or source steps, a 1 TΩ shunt on every node and node sets from a running read did not make the operating point
+converge in signoff's simulator settings.
 
