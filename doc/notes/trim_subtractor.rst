@@ -53,14 +53,34 @@ Slow wake-up and surge
 Gain range short at ss_cold
    With a fixed gain leg of 170 units against 64 for the mid code, the gain word spanned 0.73 to 1.27 of the
    mid gain, and the part at ss_cold needed 1.285. After the oscillator changes it needs 1.324. The fixed
-   leg is now 116 units and the subtraction diode 115, so the word spans 0.64 to 1.36 of a mid gain that is
-   0.3 % above the old one. One code is 0.56 % of gain instead of 0.43 %, which moves the ends of the range by
-   at most 0.46 C after trim.
+   leg went to 116 units and the subtraction diode to 115, so the word spanned 0.64 to 1.36 of a mid gain
+   that was 0.3 % above the old one, which left it off centre (see below).
 
 Output mirror ratio at 125 C
    At ff and 125 C the input cascode of the output mirror had 47 mV across it, so the mirror's input device
    sat about 90 mV nearer its source than the output device. The ratio rose by 0.35 % from -40 to 125 C and put
    an upturn on I_OSC at the hot end (local slope 12 % above average over 120 to 125 C). The mirror devices
    are now L = 16 instead of 8, which took δ at ff_hot from 1.88 to 1.60 % in a block run with a
-   tight-tolerance DC sweep. The sweep bench of the CI run gives 1.65 % at ff_hot on the present circuit. We
-   have not checked how much of the ratio error is left.
+   tight-tolerance DC sweep.
+
+Hot-end upturn is not in the subtractor
+   With L = 16 the local slope of I_OSC still rose 10.5 % from 90 to 125 C at ff_hot. Every branch current of
+   the subtractor at 90 to 125 C, from the sweep bench's circuit, showed that it comes in with I_PTAT, and I_CC
+   doubles it. From 100 to 125 C the gain mirror's ratio moves by 0.16 % and the offset legs stay straight.
+   With the junction areas of every subtractor device set to zero the upturn was unchanged, and with those of
+   the core's peaking output node (mp2_d) set to zero it was gone. The runs are in
+   ``doc/notes/curvature.rst``. No subtractor device was changed for it.
+
+Gain word off centre
+   With a fixed leg of 116 units the word spanned 0.644 to 1.35 of the gain at its mid code, so about 15 codes
+   at the bottom were never used while a slow part could be refused. A first re-centring (fixed leg 136 units,
+   diode 118) assumed that the tt part still needed the mid-code gain of the old word. The trim bench then
+   chose gain code 18 at ff_hot and 126 at ss_cold, one code from the top, and the mid-code counts at tt
+   (1080 at -10 C and 2139 at 100 C, with t_d of about 13 ns) gave a tt need of code 70. Against the tt part
+   that is 0.75 at ff_hot and 1.27 at ss_cold, because the dead time, 23 ns at ss_cold and 14 ns at ff_hot,
+   compresses the frequency as well. With three sigma of mismatch the word must reach 0.70 to 1.35. The fixed
+   leg is now 127 units and the diode 104, so the tt part sits near code 54, the word reaches 0.70 to 1.40 of
+   its gain, and a code is 0.55 % of gain. At the mid code the gain is 5 % above the tt part's, so the
+   mid-code I_OSC is that much higher in the benches that run at mid codes, and 17 % higher than with the
+   old word (180 units over 115). In the sweep bench at ff_hot it runs from 0.327 to 0.969 uA, and δ reads
+   1.70 %.
