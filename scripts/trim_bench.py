@@ -17,8 +17,8 @@ ROOT = Path(os.environ.get("ROOT", Path(__file__).resolve().parents[1]))
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CHECK_TEMPERATURES = (-40.0, 27.0, 125.0)
 
-# Single-threaded ngspice jobs at once. TRIM_BENCH_JOBS lowers it on a shared machine.
-JOBS = int(os.environ.get("TRIM_BENCH_JOBS", "4"))
+# single-threaded ngspice jobs at once
+JOBS = 4
 
 # A read runs until the eleventh rising edge, which comes at most eleven periods after the start, with 5 % and
 # 0.2 us to spare. The first read at each temperature is sized for a part at the slow end of the gain word.
@@ -125,7 +125,6 @@ def offset_leg_mhz(f_mhz, bit):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--legs", action="store_true", help="no effect; every leg is read at both temperatures")
     parser.parse_args()
     work = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
