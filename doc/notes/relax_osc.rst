@@ -72,3 +72,11 @@ Open items
    between resets, the reset switch takes 0.07 nA at 100 C and 0.19 nA at 125 C, the dummy's junctions 0.01 and
    0.05 nA and the power-down hold 0.01 and 0.03 nA, against an I_OSC of 800 and 895 nA. That is 0.03 % at
    125 C, so the ramp node does not cause the hot-end upturn of I_OSC (``doc/notes/curvature.rst``).
+
+Sizing
+   The ramp is a cap_mim_m3_1 of 22.2 um by 22.2 um, 1 pF with the model's 0.15 um edge bias, so
+   f = 1 / (C · V_TH / I_OSC + t_d) runs near 0.5 MHz at 0.25 uA and 1.5 MHz at 0.75 uA. The comparator's
+   tail is 15 units (W = 0.5, L = 2) of the bias diode, about 3.75 uA, into an lvt input pair (W = 2, L = 0.5)
+   with its well on the tail, and its second stage runs at the first stage's load current density. The
+   one-shot's timer and keeper are units of the same bias, so the dead time follows the core's current and
+   not the supply, and it must stay under 10 ns with under 1 ns of change from 1.6 to 1.95 V at ff_hot.

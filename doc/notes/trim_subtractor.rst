@@ -84,3 +84,18 @@ Gain word off centre
    mid-code I_OSC is that much higher in the benches that run at mid codes, and 17 % higher than with the
    old word (180 units over 115). In the sweep bench at ff_hot it runs from 0.327 to 0.969 uA, and δ reads
    1.70 %.
+
+Peaking output junction mended in the core
+   The mp2_d junction of the core is now halved by drawing the peaking output as two fingers on a shared drain
+   (``doc/notes/thermo_core.rst``). δ of I_OSC at ff_hot in the sweep bench is 0.99 % on the extracted core.
+
+Sizing
+   I_OSC = G (I_PTAT + I_CC − O I_OFF), formed in units of the mirror fingers (W = 1, L = 0.5). The offset side
+   mirrors I_OFF from a 203-unit diode into a fixed leg of 167 units and binary legs of 1 to 32 units, so
+   O = (167 + code) / 203, which moves T0 by about 0.63 C a code. The gain side mirrors the subtraction node's
+   104-unit diode into a fixed leg of 127 units and binary legs of 1 to 64 units, so G = (127 + code) / 104.
+   The typical part needs about 182 units (code 55), and the word covers 0.70 to 1.40 of that in steps of
+   0.55 %. I_CC = I_PTAT² / I_X comes from a four-transistor loop of pfets (L = 1) with I_X a copy of I_OFF,
+   sized for I_CC near 0.36 I_PTAT at 27 C, inside the broad optimum of 0.30 to 0.42 that the first-order
+   calculation with the kit's tc1 and tc2 gives. The output mirror devices are L = 16 so that the mirror
+   ratio holds at 125 C.

@@ -1,4 +1,4 @@
-* relax_osc: MIM ramp, two-stage comparator, timed reset and gated output (typed out by spice/leaf/generators/relax_osc_gen.py from relax_osc_design.py and relax_osc_params.py)
+* relax_osc: MIM ramp, two-stage comparator, timed reset and gated output
 .subckt relax_osc vdd vss en_a vth iosc ibias osc
 * ramp capacitor, 1 pF including the 0.15 um edge bias of the model
 Xramp_cap iosc vss sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 mult=1 m=1
