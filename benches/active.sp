@@ -1,7 +1,6 @@
 * fosse-thermo active supply current: the front end and the synthesised controller as kit cells
 * gear integration: trapezoidal rings on the ammeters of ideal sources
-* reltol = 2e-3 moved the averaged currents by less than a tenth of their margin
-.option method=gear klu reltol=2e-3
+.option method=gear klu
 .include $ROOT/spice/thermo_afe.spice
 .include $ROOT/build/thermo_ctrl_cells.spice
 .include $ROOT/benches/include/afe_pins.spice

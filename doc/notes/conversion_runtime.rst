@@ -30,12 +30,12 @@ Clock and solver of the whole-circuit decks
    ==============================  ========  ========  ==========  =======  ========  ========
    Deck                            Accepted  Rejected  Iterations  CPU (s)  T8 (us)   Reversed
    ==============================  ========  ========  ==========  =======  ========  ========
-   pulse clock, default solver       25,785                         322      9.870799  0
-   pulse clock, KLU                  25,838     5,733     170,339    276      9.871604  0
-   squared sine, KLU                 12,735     6,833     145,563    241      9.870719  12
-   as above, itl4 = 40               12,735     6,833     145,563    291      9.870719  12
-   as above, 5 ns step limit         20,279     5,607     147,140    217      9.871357  0
-   squared sine, KLU, reltol 2e-3     6,543                          108      9.873415  0
+   pulse clock, default solver     25,785                          322      9.870799  0
+   pulse clock, KLU                25,838    5,733     170,339     276      9.871604  0
+   squared sine, KLU               12,735    6,833     145,563     241      9.870719  12
+   as above, itl4 = 40             12,735    6,833     145,563     291      9.870719  12
+   as above, 5 ns step limit       20,279    5,607     147,140     217      9.871357  0
+   squared sine, KLU, reltol 2e-3  6,543                           108      9.873415  0
    ==============================  ========  ========  ==========  =======  ========  ========
 
    A clock made as ``V = vdd/2 · (1 + tanh(20 · sin(2π · 10 MHz · (t − 26 ns))))`` behind the same
@@ -58,7 +58,9 @@ Clock and solver of the whole-circuit decks
 
 Active-current bench
    The squared-sine clock and KLU went into ``active.sp``, which keeps gear integration for the ammeters.
-   Here reltol = 2e-3 is used, because the figure is a current averaged over 20 us. FILL_ACTIVE
+   The whole 60 us run at tt took 1291 s and read 11.57 uA (front end 4.94, controller 6.63 uA). With
+   reltol = 2e-3 as well it took 1081 s and read 11.46 uA, but the split moved to 5.65 and 5.81 uA, so
+   the bench keeps the default tolerance.
 
 Operating points of the temperature loops
    The resolution and sweep benches start a transient from the operating point at each of 34 temperatures.
@@ -84,7 +86,19 @@ Options that were not taken
    which has not settled 20 us after the ramp, from 509.9 to 501.2 nA. The bench keeps its own solver.
    In the resolution bench reltol = 2e-3 took 17 % fewer iterations but moved single eight-period times by
    up to 0.11 %, which is a count in a 5 C step against a tenth of the monotonic margin of one count. A
-   50 ns step limit there lost a reset pulse at 125 C and read the period as 4.27 us in place of 5.93 us.
+   50 ns step limit there read the eight-period time at 125 C as 4.27 us in place of 5.93 us.
 
 Full runs at tt
-   FILL_FULL
+   ``signoff sim`` of the changed benches at tt, one run at a time, on the shared machine:
+
+   ==========  ========  ===========================================================
+   Bench       CPU       Figures
+   ==========  ========  ===========================================================
+   sweep       68 s      delta_pct 1.0481 %, iosc 0.2255 to 0.6960 uA
+   resolution  11.9 min  min_rise_counts 10.21, res_fast 0.490 C, res_fine 0.122 C,
+                         late_starts 0 (nominal supply only)
+   active      21.5 min  idd 11.57 uA (the deck run directly with ngspice)
+   ==========  ========  ===========================================================
+
+   The fine conversion was not run through with the final deck. From the 60 us copies, KLU alone takes
+   the conversion decks to about 0.86 of their former time, so the fine conversion stays near 70 minutes.
