@@ -100,5 +100,10 @@ Full runs at tt
    active      21.5 min  idd 11.57 uA (the deck run directly with ngspice)
    ==========  ========  ===========================================================
 
+   The resolution run at tt and 1.6 V gave no figures. From -20 C on, source stepping failed and the
+   transient operating point left the oscillator without an edge in the window, so the measures failed
+   and ngspice stopped with errors. The default options take the same path there (gmin stepping and
+   source stepping both failed at -20, -15 and -10 C), so it is not caused by the options above.
+
    The fine conversion was not run through with the final deck. From the 60 us copies, KLU alone takes
    the conversion decks to about 0.86 of their former time, so the fine conversion stays near 70 minutes.
