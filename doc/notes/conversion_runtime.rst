@@ -98,6 +98,7 @@ Full runs at tt
    resolution  11.9 min  min_rise_counts 10.21, res_fast 0.490 C, res_fine 0.122 C,
                          late_starts 0 (nominal supply only)
    active      21.5 min  idd 11.57 uA (the deck run directly with ngspice)
+   conversion  34.8 min  done_us 435.428, count 332, count_error 0.053, no time reversal
    ==========  ========  ===========================================================
 
    The resolution run at tt and 1.6 V gave no figures. From -20 C on, source stepping failed and the
