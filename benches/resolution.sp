@@ -1,11 +1,12 @@
 * fosse-thermo resolution: eight oscillator periods at every 5 C from -40 to 125 C
 .include $ROOT/benches/include/afe_running.spice
-* Direct Newton and gmin stepping failed at every temperature tried, so the operating point goes straight to
-* source stepping.
-.option noopiter gminsteps=0
+* Direct Newton and gmin stepping fail at every temperature, and where source stepping fails too, ngspice's
+* default transient operating point (10 us) left front-end periods up to 1.5 % from settled. The operating
+* point goes straight to source stepping and falls back to 60 us of transient.
 
 .control
 set num_threads=1
+optran 0 0 1 500n 60u 0
 save v(osc)
 let temps = vector(34) * 5 - 40
 let freqs = vector(34)

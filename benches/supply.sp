@@ -3,7 +3,8 @@
 .include $ROOT/benches/include/afe_pins.spice
 * the die temperature as a node, to turn the frequency shift into degrees
 Btemp temp_c 0 V=temper
-* Both copies start from the operating point with their capacitors empty (see afe_running.spice).
+* Both copies start from the operating point with their capacitors empty (see afe_front.spice). The
+* operating point goes to source stepping and falls back to 60 us of transient, as in the resolution bench.
 .option klu trtol=1
 .ic v(xlow.iosc)=0 v(xhigh.iosc)=0
 Vlow vdd_low 0 1.6
@@ -17,6 +18,7 @@ xload_high osc_high 0 0 vdd_high vdd_high load_high sky130_fd_sc_hd__buf_1
 
 .control
 set num_threads=1
+optran 0 0 1 500n 60u 0
 save v(xlow.xref.fb) v(xhigh.xref.fb) v(temp_c) v(osc_low) v(osc_high) v(xlow.iosc) v(xhigh.iosc) v(vth)
 tran 10n 45u
 meas tran eight_low trig v(osc_low) val=0.8 rise=3 targ v(osc_low) val=0.8 rise=11

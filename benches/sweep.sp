@@ -3,12 +3,14 @@
 Vdd vdd 0 {vdd}
 Ven en_src 0 {vdd}
 Ren en_src en_a 1k
-* Direct Newton and gmin stepping failed at every temperature tried and took three quarters of the run, so the
-* operating point goes straight to source stepping.
-.option klu noopiter gminsteps=0
+* Direct Newton and gmin stepping fail at every temperature, and where source stepping fails too, ngspice's
+* default transient operating point (10 us) left front-end periods up to 1.5 % from settled. The operating
+* point goes straight to source stepping and falls back to 60 us of transient.
+.option klu
 
 .control
 set num_threads=1
+optran 0 0 1 500n 60u 0
 set wr_singlescale
 * Each temperature is a transient from its operating point, and the currents are read after 30 us. A DC
 * sweep solves every temperature afresh by source stepping, which is a quasi-static supply ramp, and at ff
