@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {relax_osc: relax_osc: MIM ramp, two-stage comparator, timed reset and gated output (typed out by spice/leaf/generators/relax_osc_gen.py from relax_osc_design.py and relax_osc_params.py) (typed out from spice/leaf/relax_osc.spice by xschem/typeout.py)} -400 -400 0 0 0.4 0.4 {}
+T {relax_osc: relax_osc: MIM ramp, two-stage comparator, timed reset and gated output (typed out from spice/leaf/relax_osc.spice by xschem/typeout.py)} -400 -400 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -300 0 0 {name=p0 lab=vdd}
 C {iopin.sym} -400 -260 0 0 {name=p1 lab=vss}
 C {iopin.sym} -400 -220 0 0 {name=p2 lab=en_a}
