@@ -169,8 +169,11 @@ revised plan was reviewed again. Findings R come from the circuit, findings P fr
    * - R4
      - The first whole CI took 92 to 97 of its 120 minutes and about 370 CPU-minutes before the drawn core.
      - serious
-     - Breakpoint-free clocks, KLU and tolerances checked against the figures
-       (``doc/notes/conversion_runtime.rst``).
+     - KLU in the transient decks, a breakpoint-free clock in the active bench, and operating points that go
+       straight to source stepping (``doc/notes/conversion_runtime.rst``). A breakpoint-free clock in the
+       conversions sent time backwards in d_cosim's Icarus shim, and reltol = 2e-3 moved their counts by
+       more than a tenth of the margin, so neither is used there. The CI stays over its budget, which stands
+       in ``signoff/pending``.
      - The recorded clean-clone CI run, in the README.
    * - P1
      - The period is C·V_TH / I + t_d, so frequency steps do not add, and summed leg steps miss by 0.2 to
@@ -186,13 +189,16 @@ revised plan was reviewed again. Findings R come from the circuit, findings P fr
      - The pair-offset bench finds every D2 unit by its nets in the netlist that it simulates and stops when
        it finds fewer than the leaf holds, because the extraction numbers the devices and keeps no names.
        startup_open patches the layout script as well as the leaf.
-     - ``pair_offset_shift`` and ``pair_offset_settle`` on the extracted core, ``tests/test_pair_offset.py``,
-       and startup_open caught with the layout key in.
+     - ``tests/test_pair_offset.py``. ``signoff sim`` of the pair-offset bench on the extracted core at tt
+       (shift 0.95 %, settling 14.0 us). The whole-circuit configuration runs the core's schematic with the
+       wire loads of its layout, because the extraction made the fine conversion too long for CI
+       (``signoff/pending``), so there the units are found by name.
    * - P3
      - KLU alone brings the CI to about 260 CPU-minutes, and the drawn core, the model and the flow add to a
        97-minute run.
      - serious
-     - As R4, with the 60-minute wall budget met before the layout key.
+     - As R4. The whole-circuit benches simulate the core's schematic with the wire loads of its layout
+       lumped to vss, and only the core's own configuration simulates its extraction.
      - The recorded clean-clone CI run.
    * - P4
      - The gain word spans 0.644 to 1.35 of its mid code, and a part three sigma low needs 1.40.
