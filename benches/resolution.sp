@@ -3,10 +3,10 @@
 * Direct Newton and gmin stepping fail at every temperature, and where source stepping fails too, ngspice's
 * default transient operating point (10 us) left front-end periods up to 1.5 % from settled. The operating
 * point goes straight to source stepping and falls back to 60 us of transient.
+.option noopiter gminsteps=0
 
 .control
 set num_threads=1
-optran 0 0 1 500n 60u 0
 save v(osc)
 let temps = vector(34) * 5 - 40
 let freqs = vector(34)
@@ -21,6 +21,7 @@ let window = 40u
 let k = 0
 while k < 34
   reset
+  optran 0 0 1 500n 60u 0
   let t = temps[k]
   option temp = $&t
   tran 10n $&window

@@ -6,11 +6,10 @@ Ren en_src en_a 1k
 * Direct Newton and gmin stepping fail at every temperature, and where source stepping fails too, ngspice's
 * default transient operating point (10 us) left front-end periods up to 1.5 % from settled. The operating
 * point goes straight to source stepping and falls back to 60 us of transient.
-.option klu
+.option klu noopiter gminsteps=0
 
 .control
 set num_threads=1
-optran 0 0 1 500n 60u 0
 set wr_singlescale
 * Each temperature is a transient from its operating point, and the currents are read after 30 us. A DC
 * sweep solves every temperature afresh by source stepping, which is a quasi-static supply ramp, and at ff
@@ -22,6 +21,7 @@ let iptat_ua = vector(34)
 let k = 0
 while k < 34
   reset
+  optran 0 0 1 500n 60u 0
   let t = temps[k]
   option temp = $&t
   tran 100n 35u
