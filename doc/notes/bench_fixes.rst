@@ -15,8 +15,9 @@ Mismatch taken during start-up
 
 Stability at ff_hot
    The AC run needs a DC operating point, and at ff_hot the self-biased core landed in another state, so the
-   loop had no unity-gain crossing. The offset reference is now biased from ideal currents at their typical
-   values, with the subtractor as its load, and the phase margin is 80.1 deg there.
+   loop had no unity-gain crossing. The offset reference was then biased from ideal currents at their typical
+   values. With the core's start-up re-armed, its operating point is the running one at every corner, and the
+   bench is biased from the core again (see below).
 
 Active-current run time
    The transistor-level active bench, with the synthesised controller's kit cells at 10 MHz, did not finish in
@@ -28,3 +29,26 @@ Start-up copies in one run
    Each copy alone took 15 s and 3 min. The two copies now ramp in two runs of the same deck, the other
    copy's supply held at 0 V. ``signoff sim`` of the faulted copy at ff_hot then took 10.6 minutes, and the
    healthy bench at tt 1.3 minutes with the same figures as before (346 and 505 nA).
+
+Bench failures of the second whole circuit
+------------------------------------------
+
+Transient operating point left unsettled
+   In the trim and resolution benches, direct Newton, gmin stepping and often source stepping fail, and
+   ngspice then takes its default transient operating point of 10 us. At tt and -10 C that left a read with
+   gain bit 6 flipped 1.46 % from its settled eight-period time (15.28 against 15.06 us with a 60 or 100 us
+   transient). The trim's dead-time fit then came out at 81 ns, the part was trimmed several degrees off, and
+   its check at -40 C had too few edges in its window. The benches that read periods from the operating point
+   now go straight to source stepping and fall back to 60 us of transient (``optran 0 0 1 500n 60u 0``),
+   which agreed with a 100 us transient to 0.01 %. The trim at tt then fitted t_d = 7.5 ns and met its row
+   (0.56 C, ``signoff sim`` on the extracted core).
+
+Stability biased from the core
+   With the start-up re-armed, the stability bench's operating point is the running one at every corner
+   (I_PTAT of 506, 363 and 741 nA at tt, ss_cold and ff_hot), so the OTA is biased by the core. The phase
+   margin is 75.5, 73.7 and 79.7 deg.
+
+Pair offset under extraction
+   The extracted core numbers its devices X0, X1 and so on, so an alter of D2 by name found nothing. The
+   pair-offset bench is now ``scripts/pair_offset_bench.py``, which finds every D2 unit by its nets in the
+   netlist that it simulates and stops when it finds fewer than the leaf holds.
