@@ -124,3 +124,46 @@ Wake-up moved by the order of the tracks
 Device names from gate labels
    In a plain Magic extraction a label ending in ^ on a device's channel names the device (XXD2_0). signoff
    renames every label and numbers the devices itself, so such labels were left out.
+
+Benches on the extracted core
+-----------------------------
+
+``signoff/thermo_core.toml`` simulates the extraction in CI (core_start at every corner). The whole-circuit
+configuration runs the core's schematic with the wire loads of this layout lumped to vss
+(``spice/thermo_core_wire_loads.spice``, written by ``scripts/wire_loads.py`` from ``signoff extract``),
+because the extraction made the whole-circuit decks about 1.37 times slower (60 us copies of the conversion
+at tt, 622 against 455 CPU-seconds), which put the fine conversion near 95 minutes. The extracted netlist
+holds 1088 capacitors and 247 devices against about 170 devices in the schematic. These benches were run on
+the extraction with ``signoff sim`` outside CI, each once:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Figure on the extracted core
+     - Subtractor
+   * - trim
+     - tt
+     - error_max_degc 0.56 C (t_d fitted 7.5 ns, codes 43 and 38)
+     - present gain word
+   * - sweep
+     - ff_hot
+     - δ of I_OSC 0.99 %
+     - earlier gain word
+   * - pair_offset
+     - tt
+     - shift 0.95 %, settling 14.0 us
+     - earlier gain word
+   * - wakeup
+     - tt, ss_cold
+     - 15.8 us, 22.4 us (limit 10 us at ss_cold, pending)
+     - earlier gain word
+   * - startup with the startup_open patch
+     - tt
+     - ok_1ms = 0, the fault is caught
+     - earlier gain word
+
+The crossings of ``doc/notes/crossings.rst`` also ran on the extracted core. The wire loads lumped to vss
+count every coupling capacitor as a load on both of its nets, so they load the schematic somewhat more than
+the extraction does: the wakeup bench at ss_cold gave 28.1 us with them, against 22.4 us on the extraction.
