@@ -166,4 +166,5 @@ the extraction with ``signoff sim`` outside CI, each once:
 
 The crossings of ``doc/notes/crossings.rst`` also ran on the extracted core. The wire loads lumped to vss
 count every coupling capacitor as a load on both of its nets, so they load the schematic somewhat more than
-the extraction does: the wakeup bench at ss_cold gave 28.1 us with them, against 22.4 us on the extraction.
+the extraction does. The wakeup bench at ss_cold gave 28.1 us with them and the present gain word, and
+22.4 us on the extraction with the earlier one.
