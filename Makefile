@@ -2,6 +2,9 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 SIGNOFF ?= signoff
+# signoff starts its runs in the order of the rows, and the fine conversion, the longest run by far, is the
+# 16th, so sixteen runs go side by side and it starts at once
+SIGNOFF_JOBS ?= 16
 export PDK_ROOT
 
 LEAVES := thermo_core offset_ref trim_subtractor relax_osc
@@ -67,7 +70,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists layout
-	@for config in $(CONFIGS); do echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config || exit 1; done
+	@for config in $(CONFIGS); do echo "== $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config"; $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || exit 1; done
 
 test: pytest signoff
 

@@ -17,8 +17,8 @@ ROOT = Path(os.environ.get("ROOT", Path(__file__).resolve().parents[1]))
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CHECK_TEMPERATURES = (-40.0, 27.0, 125.0)
 
-# single-threaded ngspice jobs at once
-JOBS = 4
+# reads one at a time: signoff already runs a trim at each corner and seed side by side
+JOBS = 1
 
 # A read runs until the eleventh rising edge, which comes at most eleven periods after the start, with 5 % and
 # 0.2 us to spare. The first read at each temperature is sized for a part at the slow end of the gain word.
