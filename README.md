@@ -87,14 +87,16 @@ fault ran after the spec check, took 291 s and was caught, and the whole `make t
 ## Building and testing
 
 ```
-make          # netlists the leaf schematics into build/ and runs a whole-circuit conversion at tt
+make          # netlists the leaf schematics, draws the core's layout and runs a whole-circuit conversion at tt
 make test     # the script tests, then signoff run on each configuration in signoff/
 ```
 
 `make test` needs the project's sign-off tool, `signoff`, on the PATH, with ngspice (XSPICE and d_cosim),
-xschem, Icarus Verilog, Yosys and the SKY130 PDK under `PDK_ROOT`. The last line of `signoff run` is its
-verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
-`signoff/pending`, which lists every row, cell and fault that is not met or not built yet.
+xschem, Magic, netgen, KLayout's Python module, Icarus Verilog, Yosys and the SKY130 PDK under `PDK_ROOT`.
+The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed stands in `signoff/pending`, which lists every row, cell and fault that is not met or
+not built yet. signoff starts its runs in the order of the rows, so `make test` gives it sixteen at once
+(`SIGNOFF_JOBS`), which starts the fine conversion, the longest run, with the first.
 
 ## Design
 
