@@ -107,11 +107,21 @@ out as an xschem schematic in `xschem/`, and `make` netlists the schematics into
 which runs in Icarus through ngspice's d_cosim in the whole-circuit benches. `rtl/thermo_ctrl.sv` is the
 controller, and `rtl/synth.tcl` maps it onto sky130_fd_sc_hd for the transistor-level active-current bench.
 
+The core is drawn by `layout/thermo_core.tcl`, one Magic script with every device size in a table at its top,
+which places the kit's device cells in rows and joins them with straight wires (`doc/notes/thermo_core_layout.rst`,
+picture in `doc/thermo_core_layout.png`). The D1/D2 pair and its sink are equal units interleaved about a common
+centroid, the mirrors and the peaking pair are common-centroid arrays with dummies, and R_b and R_p are 13 and
+20 equal res_high_po segments interleaved in one block. `signoff/thermo_core.toml` holds its DRC, LVS, the
+planted fault mirror_unit_open and the start-up row core_start on the extraction. The whole-circuit
+configuration runs the core's schematic with the wire loads of this layout lumped to vss
+(`spice/thermo_core_wire_loads.spice`, written by `scripts/wire_loads.py`), because the extraction made the
+whole-circuit decks too slow for CI (`signoff/pending`).
+
 The core's output iptat is 2.5 times I_REF, from five units of the I_REF mirror, and not a copy of the
 translinear cell's output. At the loop's operating point both are ηkT/qR_b times a fixed factor, so they follow
 the same law, and the I_REF mirror is larger and faster than a copy of the 28 nA translinear output would be.
 A ×15 mirror from that output had a time constant of about 11 us and about 1 % of mismatch a device in block
-runs (``doc/notes/thermo_core.rst``). The core's start-up re-arms whenever the peaking output carries no
+runs (`doc/notes/thermo_core.rst`). The core's start-up re-arms whenever the peaking output carries no
 current while en_a is high, so the core starts from any zero-current state, not only after a power-down.
 
 | Port | Direction | Description |
