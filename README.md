@@ -24,65 +24,51 @@ subtractor straightens it and applies the trim, and a relaxation oscillator turn
 
 ## Results
 
-Every figure below is from the schematic (the leaves as netlisted by xschem, with estimated wire loads), run by
-`signoff` in the whole CI run of this revision (one `bash .ci/run` in a fresh clone with an empty HOME, 8
-cores). Rows that miss stand in `signoff/pending` with their figures, and nothing here is signed off.
+No whole CI run of this revision has finished, so nothing here is signed off and the figures below come from
+single benches, each run once with `signoff sim` at the corner named. The last whole run was stopped after
+28 minutes, because the benches that read periods from the operating point had become several times slower
+and the run would not have finished within CI's 120 minutes (see CI time below). The figures of the first
+whole circuit, from its own CI run, are in the history of this file.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| conversion_time (enable to done, fast) | 450 us | 435.4 us | 435.4 us | 435.4 us | conversion |
-| conversion (count against own periods) | 2 counts | 0.71 (count 361) | 0.73 (count 148) | 0.94 (count 804) | conversion |
-| conversion_fine | 2 counts | 0.88 (count 1446) | | | conversion_fine |
-| resolution_fast | 1 C | 0.44 C | 0.57 C | 0.33 C | resolution |
-| resolution_fine | 0.25 C | 0.11 C | 0.14 C | 0.08 C | resolution |
-| monotonic (least rise for 5 C, worst of 1.6, 1.8 and 1.95 V) | 1 count | 11.3 | 8.8 | 15.0 | resolution |
-| nonlinearity δ of I_OSC | 2 % | 1.22 % | 1.32 % | 1.65 % | sweep |
-| supply_shift | 1 C | 0.56 C | 0.54 C | 0.90 C | supply |
-| wakeup | 10 us | | **17.1 us** | | wakeup |
-| startup_1us | 1 | **0** | **0** | **0** | startup |
-| startup_1ms | 1 | 1 | 1 | 1 | startup |
-| untrimmed_spread (σ/mean, 30 seeds) | 2 % | 1.25 % | | | mismatch |
-| active_current | 25 uA | 16.5 uA (front end 11.0, controller 5.5) | | | active |
-| powerdown_current | 100 nA | | | 14.3 nA | powerdown |
-| stability (phase margin) | 45 deg | 75.6 deg | 73.5 deg | 80.1 deg | stability |
-| trim_error | 2.5 C | 1.05 C | 0.87 C | **4.27 C** | trim |
-| logic_bench, logic_reset | 0 | 0, 0 | | | logic |
-| model_error, model_agreement, flow rows | | not built | | | |
+The core is drawn and checked in its own configuration. `signoff run signoff/thermo_core.toml` ended SIGNOFF
+PASS: Magic's and KLayout's DRC with zero errors, LVS matched, the planted fault mirror_unit_open caught by
+LVS, and core_start met on the extraction at every corner:
 
-The project's own rows, from the second review of the plan:
+| thermo_core, extracted | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| core_start.ok (limit 1) | 1 | 1 | 1 |
+| enable from power-down to 1 % of I_PTAT | 13.9 us | 17.0 us | 14.1 us |
+| start from the zero-current state with en_a high | 14.5 us | 17.5 us | 13.9 us |
+| I_PTAT | 506 nA | 362 nA | 741 nA |
+| area | 86,400 um² | | |
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| charged_enable_edges (edges 5 to 25 us after an enable from a charged capacitor) | at least 5 | 10 | 9 | 11 | charged_enable |
-| pair_offset_shift (I_PTAT change, ±2.5 mV pair offset) | 5 % | 1.17 % | 2.29 % | 0.30 % | pair_offset |
-| pair_offset_settle (wake-up of I_PTAT to 1 %, with that offset) | 20 us | 10.5 us | 13.5 us | 8.5 us | pair_offset |
-| trim_error_mismatch (five fixed seeds) | 2.5 C | 2.46 C (five seeds from 1.03 to 2.46 C) | | | trim |
+Figures of the whole circuit from single runs of this revision. "Loaded" is the core's schematic with the wire
+loads of its layout, as the whole-circuit configuration now runs it, and "extracted" is the drawn core:
 
-The supply bench also prints the dead time of the oscillator and the OTA offset at both supply ends:
+| Row | Limit | Figure | Corner | Core |
+|---|---|---|---|---|
+| trim_error | 2.5 C | 0.56 C (codes 43 and 38, t_d 7.5 ns) | tt | extracted |
+| trim_error | 2.5 C | 1.13 C | ss_cold | loaded, from the stopped CI run |
+| startup_1us, startup_1ms | 1 | 1 and 1 | tt, ss_cold | loaded |
+| startup_1us | 1 | 1 (I_PTAT 0.10 % from final 20 us after the ramp) | ff_hot | loaded |
+| wakeup | 10 us | **28.1 us** | ss_cold | loaded |
+| nonlinearity δ of I_OSC | 2 % | 0.99 % | ff_hot | extracted, earlier gain word |
+| stability (phase margin) | 45 deg | 75.5, 73.7 and 79.7 deg | tt, ss_cold, ff_hot | schematic |
+| pair_offset_shift, pair_offset_settle (own rows) | 5 %, 20 us | 0.95 %, 14.0 us | tt | extracted, earlier gain word |
 
-| Corner | t_d at 1.6 / 1.95 V | OTA offset at 1.6 / 1.95 V |
-|---|---|---|
-| tt | 12.8 / 12.1 ns | -1.68 / -1.60 mV |
-| ss_cold | 22.6 / 20.4 ns | -1.93 / -1.87 mV |
-| ff_hot | 3.9 / 3.2 ns | -1.75 / -1.53 mV |
+The crossings of the corner ranges are in `doc/notes/crossings.rst`, where every block met its row.
 
-In power-down at ff_hot the core takes 0.10 nA, the offset reference 0.21 nA, the subtractor 6.7 nA and the
-oscillator 7.3 nA.
+### CI time
 
-The core's start-up places its large gates near their final levels from replicas of a bounded start-up
-current, so the controller finds the oscillator running when it checks, 12.8 to 25.6 us after enable, and the
-conversions read their own periods. The core still wakes too slowly for the 10 us row at ss_cold and for the
-1 us supply ramp (``doc/notes/core_wakeup.rst``, four recorded attempts). After a two-point trim the part at
-ff_hot reads 4.27 C off at 125 C, where I_OSC turns up and the trim model departs from the circuit
-(``doc/notes/curvature.rst``).
-
-The spec check of that CI run took 5500 s of wall time on 8 cores. The time of each bench, summed over its
-runs as the wall time of each run while the runs shared the cores, was: conversion_fine 79.5 minutes (one
-run), resolution 78.0 (nine corner and supply points), conversion 74.6 (three corners), trim 72.1 (three
-corners and five mismatch seeds), active 37.9, startup 11.3, supply 6.8, sweep 5.2, mismatch 1.9 (30 seeds),
-pair_offset 1.7, and under a minute each for charged_enable, wakeup, powerdown, stability and logic. That is
-about 370 CPU-minutes against the budget of 150, which stands in `signoff/pending`. The planted start-up
-fault ran after the spec check, took 291 s and was caught, and the whole `make test` took 5803 s.
+The first whole circuit's CI took 351 to 370 CPU-minutes and 92 to 97 minutes of wall time on 8 cores, against
+budgets of 150 CPU-minutes and 60 minutes. KLU, a breakpoint-free clock in the active bench and operating points
+that skip the failing Newton and gmin steps took about a sixth off (`doc/notes/conversion_runtime.rst`). The
+circuits of this revision then made the benches slower. Direct Newton, gmin and often source stepping fail
+at most temperatures, so most runs start from a transient operating point, which must run 60 us to settle
+(`doc/notes/bench_fixes.rst`). One front-end run at ff_hot now takes 60 to 100 CPU-seconds, the trim reads 32
+of them a corner and seed, and the resolution bench 34 a supply point. In the stopped run, after 28 minutes
+on 8 cores with sixteen runs side by side, the resolution runs at ff_hot had reached 4 of their 34
+temperatures. The CI budget stands in `signoff/pending`.
 
 ## Building and testing
 
