@@ -1,9 +1,8 @@
 * fosse-thermo resolution: eight oscillator periods at every 5 C from -40 to 125 C
 .include $ROOT/benches/include/afe_running.spice
-* Direct Newton and gmin stepping fail at every temperature, and where source stepping fails too, ngspice's
-* default transient operating point (10 us) left front-end periods up to 1.5 % from settled. The operating
-* point goes straight to source stepping and falls back to 60 us of transient.
-.option noopiter gminsteps=0
+* From the running state at tt as its first guess (afe_front.spice), the operating point takes Newton's
+* iteration, then source stepping, and falls back to 60 us of transient. ngspice's default transient operating
+* point (10 us) left front-end periods up to 1.5 % from settled.
 
 .control
 set num_threads=1
@@ -21,7 +20,7 @@ let window = 40u
 let k = 0
 while k < 34
   reset
-  optran 0 0 1 500n 60u 0
+  optran 1 0 1 500n 60u 0
   let t = temps[k]
   option temp = $&t
   tran 10n $&window

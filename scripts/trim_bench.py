@@ -66,7 +66,7 @@ class Read:
 {pins(self.gain_code, self.offset_code)}
 .control
 set num_threads=1
-optran 0 0 1 500n 60u 0
+optran 1 0 1 500n 60u 0
 save v(osc)
 tran 10n {self.stop_us:.3f}u
 meas tran first when v(osc)={half} rise=1

@@ -3,6 +3,8 @@
 * and KLU with trtol=1 keeps every reset pulse resolved, so the periods do not depend on the step.
 .include $ROOT/spice/thermo_afe.spice
 .option klu trtol=1
+* the running state at tt and 27 C as a first guess, which the operating point reaches from any corner
+.include $ROOT/benches/include/afe_nodeset.spice
 .ic v(xafe.iosc)=0
 Vdd vdd 0 {vdd}
 Ren vdd en_a 1k
