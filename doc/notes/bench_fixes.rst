@@ -39,9 +39,17 @@ Transient operating point left unsettled
    gain bit 6 flipped 1.46 % from its settled eight-period time (15.28 against 15.06 us with a 60 or 100 us
    transient). The trim's dead-time fit then came out at 81 ns, the part was trimmed several degrees off, and
    its check at -40 C had too few edges in its window. The benches that read periods from the operating point
-   now go straight to source stepping and fall back to 60 us of transient (``optran 0 0 1 500n 60u 0``),
-   which agreed with a 100 us transient to 0.01 %. The trim at tt then fitted t_d = 7.5 ns and met its row
-   (0.56 C, ``signoff sim`` on the extracted core).
+   now fall back to 60 us of transient (``optran``), which agreed with a 100 us transient to 0.01 %. The trim
+   at tt then fitted t_d = 7.5 ns and met its row (0.56 C, ``signoff sim`` on the extracted core).
+
+Operating points that did not converge
+   With that fallback most front-end runs took a transient operating point, and a run at ff_hot took 60 to
+   100 CPU-seconds, which put the whole CI far over 120 minutes. The front end's nodes now get the running
+   state at tt and 27 C as nodesets (``benches/include/afe_nodeset.spice``, written by ``scripts/nodesets.py``
+   from a run of the resolution deck), and the operating point takes Newton's iteration, then source stepping,
+   and only then the transient. A read at ff_hot and -10 C then converged by source stepping in 15 CPU-seconds
+   and gave 7.2571 us for eight periods, against 7.2562 us after a 60 us transient, and a read at tt and
+   -10 C took 22 CPU-seconds and gave 15.060 us against 15.061 us.
 
 Stability biased from the core
    With the start-up re-armed, the stability bench's operating point is the running one at every corner
