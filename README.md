@@ -25,9 +25,7 @@ subtractor straightens it and applies the trim, and a relaxation oscillator turn
 ## Results
 
 No whole CI run of this revision has finished, so nothing here is signed off and the figures below come from
-single benches, each run once with `signoff sim` at the corner named. The last whole run was stopped after
-28 minutes, because the benches that read periods from the operating point had become several times slower
-and the run would not have finished within CI's 120 minutes (see CI time below). The figures of the first
+single benches, each run once with `signoff sim` at the corner named (see CI time below). The figures of the first
 whole circuit, from its own CI run, are in the history of this file.
 
 The core is drawn and checked in its own configuration. `signoff run signoff/thermo_core.toml` ended SIGNOFF
@@ -62,13 +60,14 @@ The crossings of the corner ranges are in `doc/notes/crossings.rst`, where every
 
 The first whole circuit's CI took 351 to 370 CPU-minutes and 92 to 97 minutes of wall time on 8 cores, against
 budgets of 150 CPU-minutes and 60 minutes. KLU, a breakpoint-free clock in the active bench and operating points
-that skip the failing Newton and gmin steps took about a sixth off (`doc/notes/conversion_runtime.rst`). The
-circuits of this revision then made the benches slower. Direct Newton, gmin and often source stepping fail
-at most temperatures, so most runs start from a transient operating point, which must run 60 us to settle
-(`doc/notes/bench_fixes.rst`). One front-end run at ff_hot now takes 60 to 100 CPU-seconds, the trim reads 32
-of them a corner and seed, and the resolution bench 34 a supply point. In the stopped run, after 28 minutes
-on 8 cores with sixteen runs side by side, the resolution runs at ff_hot had reached 4 of their 34
-temperatures. The CI budget stands in `signoff/pending`.
+that skip the failing steps took about a sixth off (`doc/notes/conversion_runtime.rst`). The circuits of this
+revision then made the benches slower, because Newton, gmin and often source stepping failed at most
+temperatures and most runs started from a transient operating point, which must run 60 us to settle. A
+front-end run at ff_hot took 60 to 100 CPU-seconds, and a whole CI run was stopped after 28 minutes with the
+resolution runs at ff_hot at 4 of their 34 temperatures. The front end's operating point now starts from the
+running state at tt as nodesets, which brought single reads at ff_hot and tt to 15 and 22 CPU-seconds
+(`doc/notes/bench_fixes.rst`). A whole CI run with that change was started in a clean clone and had not
+finished when these figures were written. The CI budget stands in `signoff/pending`.
 
 ## Building and testing
 
