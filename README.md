@@ -67,7 +67,11 @@ front-end run at ff_hot took 60 to 100 CPU-seconds, and a whole CI run was stopp
 resolution runs at ff_hot at 4 of their 34 temperatures. The front end's operating point now starts from the
 running state at tt as nodesets, which brought single reads at ff_hot and tt to 15 and 22 CPU-seconds
 (`doc/notes/bench_fixes.rst`). A whole CI run with that change was started in a clean clone and had not
-finished when these figures were written. The CI budget stands in `signoff/pending`.
+finished when these figures were written. After 16 minutes its resolution runs at ff_hot were at 4 of their
+34 temperatures, because the front end's transient itself now costs about 4 to 5 CPU-seconds a microsecond
+of simulated time there, against about 0.5 to 1 in the first whole circuit's resolution runs. In one read at
+ff_hot the lumped wire loads of the layout account for 40 % of that (44 against 62 CPU-seconds), and the
+rest is not traced yet. The CI budget stands in `signoff/pending`.
 
 ## Building and testing
 
