@@ -46,10 +46,11 @@ loads of its layout, as the whole-circuit configuration now runs it, and "extrac
 | Row | Limit | Figure | Corner | Core |
 |---|---|---|---|---|
 | trim_error | 2.5 C | 0.56 C (codes 43 and 38, t_d 7.5 ns) | tt | extracted |
-| trim_error | 2.5 C | 1.13 C | ss_cold | loaded, from the stopped CI run |
+| trim_error | 2.5 C | 1.13 C | ss_cold | loaded, from the first stopped CI run |
 | startup_1us, startup_1ms | 1 | 1 and 1 | tt, ss_cold | loaded |
 | startup_1us | 1 | 1 (I_PTAT 0.10 % from final 20 us after the ramp) | ff_hot | loaded |
 | wakeup | 10 us | **28.1 us** | ss_cold | loaded |
+| nonlinearity δ of I_OSC | 2 % | 0.73, 0.86 and 0.83 % | tt, ss_cold, ff_hot | loaded, from the second stopped CI run (43bce2b) |
 | nonlinearity δ of I_OSC | 2 % | 0.99 % | ff_hot | extracted, earlier gain word |
 | stability (phase margin) | 45 deg | 75.5, 73.7 and 79.7 deg | tt, ss_cold, ff_hot | schematic |
 | pair_offset_shift, pair_offset_settle (own rows) | 5 %, 20 us | 0.95 %, 14.0 us | tt | extracted, earlier gain word |
