@@ -5,6 +5,8 @@
 .option klu trtol=1
 * the running state at tt and 27 C as a first guess, which the operating point reaches from any corner
 .include $ROOT/benches/include/afe_nodeset.spice
+* the one-shot at rest too, since Newton otherwise can settle on a reset held mid-pulse and a late first edge
+.nodeset v(xafe.xosc.pulse)=0 v(xafe.xosc.reset)=0 v(xafe.xosc.timer)=0
 .ic v(xafe.iosc)=0
 Vdd vdd 0 {vdd}
 Ren vdd en_a 1k
