@@ -51,6 +51,11 @@ Operating points that did not converge
    and gave 7.2571 us for eight periods, against 7.2562 us after a 60 us transient, and a read at tt and
    -10 C took 22 CPU-seconds and gave 15.060 us against 15.061 us.
 
+   From those nodesets alone, Newton settled at tt and 100 C on a DC state with the one-shot's reset held
+   mid-pulse, so the first edge came 2.4 periods late and the trim bench took the read for one at rest. The
+   one-shot's pulse, reset and timer nodes now get 0 V as nodesets too, and the same read then had its first
+   edge after one period, with the eight-period time within 0.02 %.
+
 Stability biased from the core
    With the start-up re-armed, the stability bench's operating point is the running one at every corner
    (I_PTAT of 506, 363 and 741 nA at tt, ss_cold and ff_hot), so the OTA is biased by the core. The phase
