@@ -45,6 +45,7 @@ loads of its layout, as the whole-circuit configuration now runs it, and "extrac
 
 | Row | Limit | Figure | Corner | Core |
 |---|---|---|---|---|
+| trim_error | 2.5 C | 0.56 C (codes 46 and 39, t_d 7.9 ns, 924 CPU-seconds for the 33 runs) | tt | loaded, with the nodesets |
 | trim_error | 2.5 C | 0.56 C (codes 43 and 38, t_d 7.5 ns) | tt | extracted |
 | trim_error | 2.5 C | 1.13 C | ss_cold | loaded, from the first stopped CI run |
 | startup_1us, startup_1ms | 1 | 1 and 1 | tt, ss_cold | loaded |
