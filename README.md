@@ -48,6 +48,8 @@ loads of its layout, as the whole-circuit configuration now runs it, and "extrac
 | trim_error | 2.5 C | 0.56 C (codes 46 and 39, t_d 7.9 ns, 924 CPU-seconds for the 33 runs) | tt | loaded, with the nodesets |
 | trim_error | 2.5 C | 0.56 C (codes 43 and 38, t_d 7.5 ns) | tt | extracted |
 | trim_error | 2.5 C | 1.13 C | ss_cold | loaded, from the first stopped CI run |
+| resolution_fast, resolution_fine | 1 C, 0.25 C | 0.38 C, 0.096 C (15 CPU-minutes a run) | tt | loaded, with the nodesets |
+| monotonic (least rise for 5 C at 1.6, 1.8 and 1.95 V) | 1 count | 13.3, 13.0 and 13.2 | tt | loaded, with the nodesets |
 | startup_1us, startup_1ms | 1 | 1 and 1 | tt, ss_cold | loaded |
 | startup_1us | 1 | 1 (I_PTAT 0.10 % from final 20 us after the ramp) | ff_hot | loaded |
 | wakeup | 10 us | **28.1 us** | ss_cold | loaded |
