@@ -75,8 +75,9 @@ def main():
     try:
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
         units = d2_units(netlist.read_text(errors="replace"))
-        if len(units) != leaf_units():
-            raise BenchError(f"found {len(units)} D2 units in {netlist}, the leaf has {leaf_units()}")
+        expected = leaf_units()
+        if len(units) != expected:
+            raise BenchError(f"found {len(units)} D2 units in {netlist}, the leaf has {expected}")
         values = run(work, os.environ["SIGNOFF_HEADER"], netlist, units)
     except (BenchError, KeyError, OSError) as error:
         sys.exit(f"pair-offset bench: {error}")
