@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 SIGNOFF ?= signoff
 # signoff starts its runs in the order of the rows, and the fine conversion, the longest run by far, is the
-# 16th, so sixteen runs go side by side and it starts at once
+# 16th, so sixteen runs go side by side and it starts at once; scripts/favour_fine.sh keeps a core for it
 SIGNOFF_JOBS ?= 16
 export PDK_ROOT
 
@@ -69,8 +69,21 @@ conversion: netlists
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each into its own log, which is printed when both are done.
 signoff: netlists layout
-	@for config in $(CONFIGS); do echo "== $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config"; $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || exit 1; done
+	@scripts/favour_fine.sh & pids=; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		( $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.status ) & \
+		pids="$$pids $$!"; \
+	done; \
+	wait $$pids; status=0; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "== $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config"; cat build/$$name.signoff.log; \
+		[ "$$(cat build/$$name.signoff.status)" = 0 ] || status=1; \
+	done; \
+	exit $$status
 
 test: pytest signoff
 

@@ -11,6 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
+import nodesets  # noqa: E402
 import trim  # noqa: E402
 
 ROOT = Path(os.environ.get("ROOT", Path(__file__).resolve().parents[1]))
@@ -26,6 +27,12 @@ PERIODS_RUN = 11
 WINDOW_MARGIN = 1.05
 WINDOW_SPARE_US = 0.2
 SLOWEST_PART = 1.45
+
+# Newton's iteration fails at ss and ff from the running state at tt, and the transient operating point that
+# follows costs four to six times a read. So the two reads at mid codes start from the tt state, and every
+# later read starts from the operating point of the mid read nearest in temperature.
+GUESS_PREFIXES = ("xafe.xcore.", "xafe.xref.", "xafe.xsub.")
+TT_GUESS = ROOT / "benches/include/afe_nodeset.spice"
 
 
 class BenchError(RuntimeError):
@@ -48,8 +55,9 @@ def window_us(f_mhz):
 class Read:
     """One front-end run from its own operating point: eight periods after the first two."""
 
-    def __init__(self, label, temp_c, gain_code, offset_code, expected_mhz):
+    def __init__(self, label, temp_c, gain_code, offset_code, expected_mhz, guess=TT_GUESS):
         self.label = label
+        self.guess = guess
         self.temp_c = temp_c
         self.gain_code = gain_code
         self.offset_code = offset_code
@@ -62,6 +70,7 @@ class Read:
 .include {os.environ['SIGNOFF_NETLIST']}
 .include {KIT_CELLS}
 .include {ROOT}/benches/include/afe_front.spice
+.include {self.guess}
 .temp {self.temp_c}
 {pins(self.gain_code, self.offset_code)}
 .control
@@ -99,7 +108,19 @@ echo "eight_periods = $&eight"
                              f"period {period * 1e6:.3f} us), so the front end was at rest; see {log}")
         self.f_mhz = 1e-6 / period
         self.count = round(self.f_mhz * trim.WINDOW_FINE_US)
+        self.log = log
         return self
+
+    def operating_point(self):
+        """The read's operating point as nodesets, for later reads near its temperature."""
+        try:
+            table = nodesets.operating_point(self.log.read_text(errors="replace"))
+        except ValueError as error:
+            raise BenchError(f"read {self.label}: {error}") from error
+        path = self.log.with_suffix(".nodeset.spice")
+        path.write_text("".join(f".nodeset v({node})={table[node]:.6g}\n"
+                                for node in sorted(table) if node.startswith(GUESS_PREFIXES)))
+        return path
 
 
 def run_all(reads, work):
@@ -132,13 +153,18 @@ def main():
         mids = run_all([Read(f"mid_{t:g}", t, trim.GAIN_MID, trim.OFFSET_MID, slowest_mid_mhz(t))
                         for t in trim.TRIM_TEMPERATURES], work)
 
+        guesses = {mid.temp_c: mid.operating_point() for mid in mids}
+
+        def nearest(temp_c):
+            return guesses[min(guesses, key=lambda t: abs(t - temp_c))]
+
         legs = []
         for mid in mids:
             t = mid.temp_c
             legs += [Read(f"gain_bit{i}_{t:g}", t, trim.GAIN_MID ^ (1 << i), trim.OFFSET_MID,
-                          gain_leg_mhz(mid.f_mhz, i)) for i in range(trim.GAIN_BITS)]
+                          gain_leg_mhz(mid.f_mhz, i), nearest(t)) for i in range(trim.GAIN_BITS)]
             legs += [Read(f"offset_bit{i}_{t:g}", t, trim.GAIN_MID, trim.OFFSET_MID ^ (1 << i),
-                          offset_leg_mhz(mid.f_mhz, i)) for i in range(trim.OFFSET_BITS)]
+                          offset_leg_mhz(mid.f_mhz, i), nearest(t)) for i in range(trim.OFFSET_BITS)]
         legs = run_all(legs, work)
 
         readings = []
@@ -151,12 +177,12 @@ def main():
 
         hot = trim.TRIM_TEMPERATURES[1]
         expected = part.predicted_mhz(hot, first_gain, first_offset)
-        correction = run_all([Read(f"correction_{hot:g}", hot, first_gain, first_offset, expected)], work)[0]
+        correction = run_all([Read(f"correction_{hot:g}", hot, first_gain, first_offset, expected, nearest(hot))], work)[0]
         part.correct(first_gain, first_offset, correction.count)
         gain_code, offset_code, _ = trim.fit(part)
         predicted = trim.predicted_error(part, gain_code, offset_code)
 
-        checks = run_all([Read(f"check_{t:g}", t, gain_code, offset_code, trim.nominal_mhz(t))
+        checks = run_all([Read(f"check_{t:g}", t, gain_code, offset_code, trim.nominal_mhz(t), nearest(t))
                           for t in CHECK_TEMPERATURES], work)
     except (BenchError, trim.TrimError) as error:
         sys.exit(f"trim bench: {error}")

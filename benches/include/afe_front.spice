@@ -3,9 +3,7 @@
 * and KLU with trtol=1 keeps every reset pulse resolved, so the periods do not depend on the step.
 .include $ROOT/spice/thermo_afe.spice
 .option klu trtol=1
-* the running state at tt and 27 C, a first guess for Newton at every corner
-.include $ROOT/benches/include/afe_nodeset.spice
-* the one-shot at rest too, since Newton otherwise can settle on a reset held mid-pulse and a late first edge
+* the one-shot at rest, since Newton otherwise can settle on a reset held mid-pulse and a late first edge
 .nodeset v(xafe.xosc.pulse)=0 v(xafe.xosc.reset)=0 v(xafe.xosc.timer)=0
 .ic v(xafe.iosc)=0
 Vdd vdd 0 {vdd}

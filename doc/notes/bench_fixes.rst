@@ -56,6 +56,18 @@ Operating points that did not converge
    one-shot's pulse, reset and timer nodes now get 0 V as nodesets too, and the same read then had its first
    edge after one period, with the eight-period time within 0.02 %.
 
+Operating points at ss and ff
+   From the tt state, Newton's iteration and source stepping still failed at most temperatures at ss and ff,
+   and the 60 us transient that followed cost four to six times the read itself. Newton failed at ff and
+   -35 C even from that temperature's own running state, but the operating point then took no transient
+   step at all, and from an ff state 35 to 80 C away it converged by Newton or by source stepping. A read at
+   ff and -35 C from its own state gave 9.3179 us for eight periods, against 9.3181 us after a 60 us
+   transient from the tt state, in 30 instead of 180 CPU-seconds. So the resolution bench is now
+   ``scripts/resolution_bench.py``. Its first five temperatures start from an operating point settled at
+   -30 C from the tt state, and every later group of five from the operating point of the read before it,
+   5 C away. In the trim bench the reads at mid codes start from the tt state and every later read from the
+   operating point of the mid read nearest in temperature.
+
 Stability biased from the core
    With the start-up re-armed, the stability bench's operating point is the running one at every corner
    (I_PTAT of 506, 363 and 741 nA at tt, ss_cold and ff_hot), so the OTA is biased by the core. The phase

@@ -89,7 +89,9 @@ xschem, Magic, netgen, KLayout's Python module, Icarus Verilog, Yosys and the SK
 The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands in `signoff/pending`, which lists every row, cell and fault that is not met or
 not built yet. signoff starts its runs in the order of the rows, so `make test` gives it sixteen at once
-(`SIGNOFF_JOBS`), which starts the fine conversion, the longest run, with the first.
+(`SIGNOFF_JOBS`), which starts the fine conversion, the longest run, with the first, and
+`scripts/favour_fine.sh` gives every other ngspice run of the sign-off nice 10, so that the fine conversion keeps
+a whole core. The two configurations run side by side, and their logs are printed when both are done.
 
 ## Design
 
