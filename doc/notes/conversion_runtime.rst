@@ -108,3 +108,31 @@ Full runs at tt
 
    The fine conversion was not run through with the final deck. From the 60 us copies, KLU alone takes
    the conversion decks to about 0.86 of their former time, so the fine conversion stays near 70 minutes.
+
+Runs of the drawn core's revision
+   The split units, the rest stack and the resistor segments took the core to 155 MOSFETs and 33 resistors,
+   and the front end to 388 devices and 1974 circuit equations. Device evaluation is three quarters of the
+   time. In a 60 us copy of the fine conversion at tt ngspice took 25,624 accepted and 5622 rejected
+   timepoints, 5.3 Newton iterations each and 1.2 ms an iteration, 195 CPU-seconds in all, so the fine
+   conversion is about 90 CPU-minutes. What was tried on that copy or on a 20 us front-end read at ff_hot
+   and 125 C:
+
+   - The breakpoint-free clock halved the accepted timepoints but tripled the rejected ones, and saved 8 %.
+     ngspice then printed 15 time reversals in d_cosim's Icarus shim, one at each oscillator edge, so the
+     conversions keep the pulse clock.
+   - The count pins off their bridges changed nothing (166,701 against 166,632 iterations), so the count's
+     edges cost nothing.
+   - reltol = 2e-3 took 20 % fewer iterations on the front-end read. A whole trim at tt with it read
+     2.64 C after trim against 0.56 C, because single reads scattered by up to 0.4 % (a flipped gain bit 0
+     read 0.9 % where it adds 0.5 %), and the resolution run at tt and 1.6 V read a step of -3.4 counts. It
+     is not used.
+   - reltol = 5e-3 moved the eight-period time by 6.5 %. trtol = 2 took 21 % fewer iterations and moved it
+     by 0.03 %, which the trim's reads cannot carry either. Gear integration took 13 % more iterations, and
+     bypass and a larger abstol changed nothing.
+
+   What did pay was the operating point (``doc/notes/bench_fixes.rst``): each front-end read now starts
+   Newton from a state of its own corner and nearby temperature, so no read takes the 60 us transient. A
+   resolution run took 13.5 CPU-minutes at tt (822 s, ``signoff sim`` of 8559dd1's bench), and 17 to 20 at
+   ss_cold and ff_hot in an earlier form of it with three groups, each settled from the tt state. A trim at
+   ff_hot took 20.5 CPU-minutes (1228 s for the 32 reads) with 8559dd1's bench.
+   The fine conversion is kept on a whole core by ``scripts/favour_fine.sh``.
