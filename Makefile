@@ -2,10 +2,9 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 SIGNOFF ?= signoff
-# signoff starts its runs in the order of the rows, and the conversions, the longest runs, are the 13th to
-# 15th, so sixteen runs go side by side and they start at once; scripts/favour_conversions.sh keeps a core
-# for each
-SIGNOFF_JOBS ?= 16
+# Forty runs start at once and the kernel shares the cores among them, because signoff starts
+# runs in the order of the rows and the longest ones (conversions, start-up ramps) come after 12 others.
+SIGNOFF_JOBS ?= 40
 export PDK_ROOT
 
 LEAVES := thermo_core offset_ref trim_subtractor relax_osc
@@ -19,7 +18,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists layout conversion conversion-fine test pytest signoff clean
+.PHONY: all netlists layout conversion conversion-fine startup-ramps test pytest signoff clean
 .DELETE_ON_ERROR:
 .PRECIOUS: xschem/%.sch
 
@@ -67,16 +66,20 @@ build/layout/%.gds: layout/%.tcl
 conversion: netlists
 	$(SIGNOFF) sim signoff/fosse_thermo.toml conversion --corner tt
 
-# about 140 CPU-minutes, which CI's time cannot hold
+# too long for CI: the fine conversion is about 200 CPU-minutes, and the 1 ms ramp at ff_hot crawls
+CORNER ?= tt
 conversion-fine: netlists
-	$(SIGNOFF) sim long/conversion_fine.toml conversion_fine --corner tt
+	$(SIGNOFF) sim long/outside_ci.toml conversion_fine --corner tt
+
+startup-ramps: netlists
+	$(SIGNOFF) sim long/outside_ci.toml startup --corner $(CORNER)
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side, each into its own log, which is printed when both are done.
 signoff: netlists layout
-	@scripts/favour_conversions.sh & pids=; \
+	@pids=; \
 	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
 		( $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.status ) & \

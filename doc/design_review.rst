@@ -172,8 +172,11 @@ revised plan was reviewed again. Findings R come from the circuit, findings P fr
      - KLU in the transient decks, a breakpoint-free clock in the active bench, and operating points that go
        straight to source stepping (``doc/notes/conversion_runtime.rst``). A breakpoint-free clock in the
        conversions sent time backwards in d_cosim's Icarus shim, and reltol = 2e-3 moved their counts by
-       more than a tenth of the margin, so neither is used there. The CI stays over its budget, which stands
-       in ``signoff/pending``.
+       more than a tenth of the margin, so neither is used there. Every front-end read starts Newton from an
+       operating point of its own corner and a nearby temperature, so none takes the 60 us transient
+       (``doc/notes/bench_fixes.rst``). Forty runs start at once, and the fine conversion, about 200
+       CPU-minutes on the drawn core's circuit, runs outside CI as ``make conversion-fine``. The CI stays
+       over its CPU budget, and both stand in ``signoff/pending``.
      - The recorded clean-clone CI run, in the README.
    * - P1
      - The period is C·V_TH / I + t_d, so frequency steps do not add, and summed leg steps miss by 0.2 to

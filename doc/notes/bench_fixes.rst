@@ -68,6 +68,13 @@ Operating points at ss and ff
    5 C away. In the trim bench the reads at mid codes start from the tt state and every later read from the
    operating point of the mid read nearest in temperature.
 
+Start-up ramp at ff_hot that does not finish
+   In two clean-clone runs the start-up bench at ff_hot ran past its time-out. Run alone, its 1 us ramp
+   started the core in 95 CPU-seconds (737 nA 20 us after the ramp), but its 1 ms ramp reached only 77 us
+   of its 1.1 ms in 45 CPU-minutes, with steps near 1 ns while the supply was below 0.2 V. At tt and ss_cold
+   both ramps ran in about 4 CPU-minutes. The cause is not found yet. The bench now runs outside CI
+   (``make startup-ramps``), and its two rows and the fault startup_open stand in ``signoff/pending``.
+
 Stability biased from the core
    With the start-up re-armed, the stability bench's operating point is the running one at every corner
    (I_PTAT of 506, 363 and 741 nA at tt, ss_cold and ff_hot), so the OTA is biased by the core. The phase

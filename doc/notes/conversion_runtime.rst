@@ -114,7 +114,7 @@ Runs of the drawn core's revision
    and the front end to 388 devices and 1974 circuit equations. Device evaluation is three quarters of the
    time. In a 60 us copy of the fine conversion at tt ngspice took 25,624 accepted and 5622 rejected
    timepoints, 5.3 Newton iterations each and 1.2 ms an iteration, 195 CPU-seconds in all, so the fine
-   conversion is about 90 CPU-minutes. What was tried on that copy or on a 20 us front-end read at ff_hot
+   conversion is about 90 CPU-minutes or more. What was tried on that copy or on a 20 us front-end read at ff_hot
    and 125 C:
 
    - The breakpoint-free clock halved the accepted timepoints but tripled the rejected ones, and saved 8 %.
@@ -135,4 +135,5 @@ Runs of the drawn core's revision
    resolution run took 13.5 CPU-minutes at tt (822 s, ``signoff sim`` of 8559dd1's bench), and 17 to 20 at
    ss_cold and ff_hot in an earlier form of it with three groups, each settled from the tt state. A trim at
    ff_hot took 20.5 CPU-minutes (1228 s for the 32 reads) with 8559dd1's bench.
-   The fine conversion is kept on a whole core by ``scripts/favour_fine.sh``.
+   The fast conversion at tt took 56 CPU-minutes in a clean-clone run of 6268206, so the fine conversion needs
+   about 200, and it runs outside CI as ``make conversion-fine``.

@@ -24,13 +24,15 @@ subtractor straightens it and applies the trim, and a relaxation oscillator turn
 
 ## Results
 
-No whole CI run of this revision has finished, so nothing here is signed off and the figures below come from
-single benches, each run once with `signoff sim` at the corner named (see CI time below). The figures of the first
-whole circuit, from its own CI run, are in the history of this file.
+The figures below come from a clean-clone run of `.ci/run` on 6268206 (8 cores, empty HOME), read from its
+run logs. That run had not ended when they were written (see CI time), and its active-current run had not
+finished. The whole-circuit configuration simulates the core's schematic with the wire loads of its layout
+lumped to vss ("loaded" below), and the core's own configuration simulates its extraction. Nothing is signed
+off while rows stand in `signoff/pending`.
 
-The core is drawn and checked in its own configuration. `signoff run signoff/thermo_core.toml` ended SIGNOFF
-PASS: Magic's and KLayout's DRC with zero errors, LVS matched, the planted fault mirror_unit_open caught by
-LVS, and core_start met on the extraction at every corner:
+`signoff run signoff/thermo_core.toml` ended SIGNOFF PASS: Magic's and KLayout's DRC with zero errors, LVS
+matched (191 devices and 6 ports), the planted fault mirror_unit_open caught by LVS, and core_start met on the
+extraction at every corner. The enable and start times below are from `signoff sim` runs of the same bench:
 
 | thermo_core, extracted | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -38,60 +40,100 @@ LVS, and core_start met on the extraction at every corner:
 | enable from power-down to 1 % of I_PTAT | 13.9 us | 17.0 us | 14.1 us |
 | start from the zero-current state with en_a high | 14.5 us | 17.5 us | 13.9 us |
 | I_PTAT | 506 nA | 362 nA | 741 nA |
-| area | 86,400 um² | | |
+| area | 86,365 um² | | |
 
-Figures of the whole circuit from single runs of this revision. "Loaded" is the core's schematic with the wire
-loads of its layout, as the whole-circuit configuration now runs it, and "extracted" is the drawn core:
+The whole circuit, loaded core, from the same run:
 
-| Row | Limit | Figure | Corner | Core |
+| Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| trim_error | 2.5 C | 0.56 C (codes 46 and 39, t_d 7.9 ns, 924 CPU-seconds for the 33 runs) | tt | loaded, with the nodesets |
-| trim_error | 2.5 C | 0.56 C (codes 43 and 38, t_d 7.5 ns) | tt | extracted |
-| trim_error | 2.5 C | 1.13 C | ss_cold | loaded, from the first stopped CI run |
-| resolution_fast, resolution_fine | 1 C, 0.25 C | 0.38 C, 0.096 C (15 CPU-minutes a run) | tt | loaded, with the nodesets |
-| monotonic (least rise for 5 C at 1.6, 1.8 and 1.95 V) | 1 count | 13.3, 13.0 and 13.2 | tt | loaded, with the nodesets |
-| startup_1us, startup_1ms | 1 | 1 and 1 | tt, ss_cold | loaded |
-| startup_1us | 1 | 1 (I_PTAT 0.10 % from final 20 us after the ramp) | ff_hot | loaded |
-| wakeup | 10 us | **28.1 us** | ss_cold | loaded |
-| nonlinearity δ of I_OSC | 2 % | 0.73, 0.86 and 0.83 % | tt, ss_cold, ff_hot | loaded, from the second stopped CI run (43bce2b) |
-| nonlinearity δ of I_OSC | 2 % | 0.99 % | ff_hot | extracted, earlier gain word |
-| stability (phase margin) | 45 deg | 75.5, 73.7 and 79.7 deg | tt, ss_cold, ff_hot | schematic |
-| pair_offset_shift, pair_offset_settle (own rows) | 5 %, 20 us | 0.95 %, 14.0 us | tt | extracted, earlier gain word |
+| trim_error | 2.5 C | 0.56 C | 1.13 C | 1.55 C |
+| trim_error_stretch (printed) | 1.5 C | 0.56 C | 1.13 C | **1.55 C** |
+| trim_error_mismatch (own, 5 seeds) | 2.5 C | worst 1.03 C (0.62, 0.69, 0.42, 0.73, 1.03) | | |
+| trim codes (gain, offset), t_d | | 46, 39, 8.1 ns | 94, 35, 6.9 ns | 3, 44, 9.1 ns |
+| resolution_fast | 1 C | 0.383 C | 0.481 C | 0.286 C |
+| resolution_fine | 0.25 C | 0.096 C | 0.120 C | 0.071 C |
+| monotonic, least rise for 5 C at 1.6 and 1.95 V | 1 count | 13.2, 13.2 | 10.4, 10.4 | 17.5, 17.5 |
+| conversion_time | 450 us | 435.4 us | 435.4 us | 435.4 us |
+| conversion (count against own periods) | 2 counts | 0.25 | 0.79 | 0.54 |
+| conversion_fine | 2 counts | outside CI (below) | | |
+| nonlinearity δ of I_OSC | 2 % | 0.73 % | 0.86 % | 0.83 % |
+| supply_shift | 1 C | 0.65 C | 0.54 C | 0.84 C |
+| wakeup | 10 us | | **28.1 us** | |
+| startup_1us, startup_1ms | 1 | 1, 1 | 1, 1 | **does not finish** (below) |
+| untrimmed_spread (σ/mean, 30 seeds) | 2 % | 1.42 % | | |
+| active_current | 25 uA | not finished in that run | | |
+| powerdown_current | 100 nA | | | 14.4 nA |
+| powerdown_stretch (printed) | 20 nA | | | 14.4 nA |
+| stability (phase margin, biased from the core) | 45 deg | 75.5 deg | 73.8 deg | 79.7 deg |
+| charged_enable_edges (own) | 5 edges | 10 | 9 | 11 |
+| pair_offset_shift (own) | 5 % | 0.94 % | 4.55 % | 2.61 % |
+| pair_offset_settle (own) | 20 us | 10.8 us | **37.4 us** | **22.5 us** |
+| logic_bench, logic_reset | 0 | 0, 0 | | |
+
+The rows in bold are missed and stand in `signoff/pending` with the rows not built yet (the model, the
+controller's flow and the datasheet). The wake-up and the pair-offset settling wait for the core's re-size in
+the plan's wake-up section. Earlier figures on the extracted core, from `signoff sim` runs with an earlier
+gain word: trim_error 0.56 C at tt, δ 0.99 % at ff_hot, pair-offset shift 0.95 % and settling 14.0 us at tt.
+
+Two benches run outside CI, from `long/outside_ci.toml`, and their rows stand in `signoff/pending`. The fine
+conversion is 1690 us of whole-circuit transistor simulation. The fast conversion at tt (460 us) took 56
+CPU-minutes, so the fine one needs about 200 on one core, which CI's 120 minutes cannot hold. It runs as `make
+conversion-fine`, and no complete run of it on this revision has finished (on the first whole circuit its count
+was within 0.88 counts of its own periods). The start-up bench's 1 ms ramp at ff_hot crawls below 0.2 V of
+supply. A block run of it reached 77 us of its 1.1 ms in 45 CPU-minutes, while the 1 us ramp at ff_hot started
+in 95 CPU-seconds (737 nA 20 us after the ramp). At tt and ss_cold both ramps started in the clean-clone run. It
+runs as `make startup-ramps CORNER=tt`, and the planted fault startup_open, whose row is startup_1ms, waits with
+it.
 
 The crossings of the corner ranges are in `doc/notes/crossings.rst`, where every block met its row.
 
 ### CI time
 
 The first whole circuit's CI took 351 to 370 CPU-minutes and 92 to 97 minutes of wall time on 8 cores, against
-budgets of 150 CPU-minutes and 60 minutes. KLU, a breakpoint-free clock in the active bench and operating points
-that skip the failing steps took about a sixth off (`doc/notes/conversion_runtime.rst`). The circuits of this
-revision then made the benches slower, because Newton, gmin and often source stepping failed at most
-temperatures and most runs started from a transient operating point, which must run 60 us to settle. A
-front-end run at ff_hot took 60 to 100 CPU-seconds, and a whole CI run was stopped after 28 minutes with the
-resolution runs at ff_hot at 4 of their 34 temperatures. The front end's operating point now starts from the
-running state at tt as nodesets, which brought single reads at ff_hot and tt to 15 and 22 CPU-seconds
-(`doc/notes/bench_fixes.rst`). A whole CI run with that change was started in a clean clone and had not
-finished when these figures were written. After 16 minutes its resolution runs at ff_hot were at 4 of their
-34 temperatures, because the front end's transient itself now costs about 4 to 5 CPU-seconds a microsecond
-of simulated time there, against about 0.5 to 1 in the first whole circuit's resolution runs. In one read at
-ff_hot the lumped wire loads of the layout account for 40 % of that (44 against 62 CPU-seconds), and the
-rest is not traced yet. The CI budget stands in `signoff/pending`.
+budgets of 150 CPU-minutes and 60 minutes. This revision's circuit costs more a simulated microsecond (388
+devices and 1974 equations in the front end, 1.2 ms a Newton iteration), and at ss and ff most front-end runs
+fell back to a 60 us transient operating point, so two earlier clean-clone runs were stopped far from the end.
+
+Each front-end read now starts Newton from an operating point of its own corner and a nearby temperature
+(`doc/notes/bench_fixes.rst`), and the fine conversion and the start-up ramps run outside CI. A clean-clone run
+of 8559dd1 (still holding both) and one of 6268206 were made. The second had used 535 CPU-minutes at 80
+minutes, when these figures were written, and had not ended, because its start-up run at ff_hot crawled (its
+60-minute time-out would end it near 125 minutes) and its five trims with mismatch started late. Its CPU a bench,
+read from /proc while it ran (CPU-minutes, all corners and samples together, at 80 minutes):
+
+| Bench | CPU-min | Bench | CPU-min |
+|---|---|---|---|
+| conversion (3 corners) | 171 (ss_cold 43, tt 56, ff_hot 72) | resolution (9 runs) | 157 |
+| trim (3 corners and 5 seeds at tt) | 129, the seeds not finished | startup (ff_hot not finished) | 24 |
+| supply | 20 | active (not finished) | 14 |
+| sweep, mismatch, pair offset | 5 each | core_start (thermo_core) | 3 |
+
+The rest (wake-up, stability, powerdown, charged enable, logic) took a minute or less each. The CI is far over its 150 CPU-minute budget, which stands in `signoff/pending` with the attempts in
+`doc/notes/conversion_runtime.rst`. The committed configuration differs from that run in scheduling only: the
+start-up bench is out, forty runs start at once with 110-minute time-outs in place of sixteen with the
+conversions favoured, because the longest runs came late in signoff's row order. With about 600 CPU-minutes of
+work on 8 cores that should end near 80 minutes. No whole CI run of the committed configuration has been made,
+so its wall and CPU times are not recorded yet.
+
 
 ## Building and testing
 
 ```
 make          # netlists the leaf schematics, draws the core's layout and runs a whole-circuit conversion at tt
 make test     # the script tests, then signoff run on each configuration in signoff/
+make conversion-fine   # the fine-range conversion at tt, about 200 CPU-minutes
+make startup-ramps CORNER=tt   # the start-up bench on 1 us and 1 ms supply ramps
 ```
 
 `make test` needs the project's sign-off tool, `signoff`, on the PATH, with ngspice (XSPICE and d_cosim),
 xschem, Magic, netgen, KLayout's Python module, Icarus Verilog, Yosys and the SKY130 PDK under `PDK_ROOT`.
 The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands in `signoff/pending`, which lists every row, cell and fault that is not met or
-not built yet. signoff starts its runs in the order of the rows, so `make test` gives it sixteen at once
-(`SIGNOFF_JOBS`), which starts the fine conversion, the longest run, with the first, and
-`scripts/favour_fine.sh` gives every other ngspice run of the sign-off nice 10, so that the fine conversion keeps
-a whole core. The two configurations run side by side, and their logs are printed when both are done.
+not built yet. `make test` lets signoff start forty runs at once (`SIGNOFF_JOBS`) and lets the kernel share the
+cores among them, because signoff starts its runs in the order of the rows and the longest ones come late in
+that order. The two configurations run side by side, and their logs are printed when both are done. The fine
+conversion and the start-up ramps are too long for CI and run as `make conversion-fine` and `make
+startup-ramps`.
 
 ## Design
 
