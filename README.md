@@ -96,23 +96,23 @@ fell back to a 60 us transient operating point, so two earlier clean-clone runs 
 
 Each front-end read now starts Newton from an operating point of its own corner and a nearby temperature
 (`doc/notes/bench_fixes.rst`), and the fine conversion and the start-up ramps run outside CI. A clean-clone run
-of 8559dd1 (still holding both) and one of 6268206 were made. The second had used 535 CPU-minutes at 80
+of 8559dd1 (still holding both) and one of 6268206 were made. The second had used 547 CPU-minutes at 85
 minutes, when these figures were written, and had not ended, because its start-up run at ff_hot crawled (its
-60-minute time-out would end it near 125 minutes) and its five trims with mismatch started late. Its CPU a bench,
-read from /proc while it ran (CPU-minutes, all corners and samples together, at 80 minutes):
+60-minute time-out would end it near 125 minutes) and its active-current run, started late, was still going.
+Its CPU a bench, read from /proc while it ran (CPU-minutes, all corners and samples together, at 85 minutes):
 
 | Bench | CPU-min | Bench | CPU-min |
 |---|---|---|---|
 | conversion (3 corners) | 171 (ss_cold 43, tt 56, ff_hot 72) | resolution (9 runs) | 157 |
-| trim (3 corners and 5 seeds at tt) | 129, the seeds not finished | startup (ff_hot not finished) | 24 |
-| supply | 20 | active (not finished) | 14 |
+| trim (3 corners and 5 seeds at tt) | 134 | startup (ff_hot not finished) | 24 |
+| supply | 20 | active (not finished) | 18 |
 | sweep, mismatch, pair offset | 5 each | core_start (thermo_core) | 3 |
 
 The rest (wake-up, stability, powerdown, charged enable, logic) took a minute or less each. The CI is far over its 150 CPU-minute budget, which stands in `signoff/pending` with the attempts in
 `doc/notes/conversion_runtime.rst`. The committed configuration differs from that run in scheduling only: the
 start-up bench is out, forty runs start at once with 110-minute time-outs in place of sixteen with the
-conversions favoured, because the longest runs came late in signoff's row order. With about 600 CPU-minutes of
-work on 8 cores that should end near 80 minutes. No whole CI run of the committed configuration has been made,
+conversions favoured, because the longest runs came late in signoff's row order. With about 560 CPU-minutes of
+work on 8 cores that should end near 75 minutes. No whole CI run of the committed configuration has been made,
 so its wall and CPU times are not recorded yet.
 
 
