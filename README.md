@@ -25,8 +25,7 @@ subtractor straightens it and applies the trim, and a relaxation oscillator turn
 ## Results
 
 The figures below come from a clean-clone run of `.ci/run` on 6268206 (8 cores, empty HOME), read from its
-run logs. That run had not ended when they were written (see CI time), and its active-current run had not
-finished. The whole-circuit configuration simulates the core's schematic with the wire loads of its layout
+run logs. That run had not ended when they were written (see CI time). The whole-circuit configuration simulates the core's schematic with the wire loads of its layout
 lumped to vss ("loaded" below), and the core's own configuration simulates its extraction. Nothing is signed
 off while rows stand in `signoff/pending`.
 
@@ -61,7 +60,7 @@ The whole circuit, loaded core, from the same run:
 | wakeup | 10 us | | **28.1 us** | |
 | startup_1us, startup_1ms | 1 | 1, 1 | 1, 1 | **does not finish** (below) |
 | untrimmed_spread (σ/mean, 30 seeds) | 2 % | 1.42 % | | |
-| active_current | 25 uA | not finished in that run | | |
+| active_current | 25 uA | 16.8 uA (front end 11.2, controller 5.5) | | |
 | powerdown_current | 100 nA | | | 14.4 nA |
 | powerdown_stretch (printed) | 20 nA | | | 14.4 nA |
 | stability (phase margin, biased from the core) | 45 deg | 75.5 deg | 73.8 deg | 79.7 deg |
@@ -96,25 +95,26 @@ fell back to a 60 us transient operating point, so two earlier clean-clone runs 
 
 Each front-end read now starts Newton from an operating point of its own corner and a nearby temperature
 (`doc/notes/bench_fixes.rst`), and the fine conversion and the start-up ramps run outside CI. A clean-clone run
-of 8559dd1 (still holding both) and one of 6268206 were made. The second had used 547 CPU-minutes at 85
-minutes, when these figures were written, and had not ended, because its start-up run at ff_hot crawled (its
-60-minute time-out would end it near 125 minutes) and its active-current run, started late, was still going.
-Its CPU a bench, read from /proc while it ran (CPU-minutes, all corners and samples together, at 85 minutes):
+of 8559dd1 (still holding both) and one of 6268206 were made. The second had used 571 CPU-minutes at 100
+minutes, when these figures were written, with every run done but the start-up run at ff_hot, which crawled
+toward its 60-minute time-out (near 125 minutes). The runs that decide its length started late in signoff's row
+order: the start-up runs after 50 minutes and the active-current run after 60. Its CPU a bench, read from /proc
+while it ran (CPU-minutes, all corners and samples together):
 
 | Bench | CPU-min | Bench | CPU-min |
 |---|---|---|---|
 | conversion (3 corners) | 171 (ss_cold 43, tt 56, ff_hot 72) | resolution (9 runs) | 157 |
-| trim (3 corners and 5 seeds at tt) | 134 | startup (ff_hot not finished) | 24 |
-| supply | 20 | active (not finished) | 18 |
+| trim (3 corners and 5 seeds at tt) | 134 | startup (ff_hot not finished) | 35 |
+| supply | 20 | active | 27 |
 | sweep, mismatch, pair offset | 5 each | core_start (thermo_core) | 3 |
 
-The rest (wake-up, stability, powerdown, charged enable, logic) took a minute or less each. The CI is far over its 150 CPU-minute budget, which stands in `signoff/pending` with the attempts in
-`doc/notes/conversion_runtime.rst`. The committed configuration differs from that run in scheduling only: the
-start-up bench is out, forty runs start at once with 110-minute time-outs in place of sixteen with the
-conversions favoured, because the longest runs came late in signoff's row order. With about 560 CPU-minutes of
+The rest (wake-up, stability, powerdown, charged enable, logic) took a minute or less each. The CI is far over
+its 150 CPU-minute budget, which stands in `signoff/pending` with the attempts in
+`doc/notes/conversion_runtime.rst`. The committed configuration differs from that run in two ways. The start-up
+bench is out of CI, and forty runs start at once with 110-minute time-outs in place of sixteen with the
+conversions favoured, because the longest runs came late in signoff's row order. With about 550 CPU-minutes of
 work on 8 cores that should end near 75 minutes. No whole CI run of the committed configuration has been made,
 so its wall and CPU times are not recorded yet.
-
 
 ## Building and testing
 
