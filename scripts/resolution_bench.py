@@ -22,7 +22,6 @@ WINDOW_FAST_US = 409.6
 # operating point of the last read before it, 5 C away.
 BAND = 5
 FIRST_GUESS_C = -30
-PREFIXES = ("xafe.xcore.", "xafe.xref.", "xafe.xsub.")
 
 
 class BenchError(RuntimeError):
@@ -55,9 +54,8 @@ def guess_file(work, name, log_text):
         table = nodesets.operating_point(log_text[log_text.rfind("Initial Transient Solution"):])
     except ValueError as error:
         raise BenchError(f"{name}: {error}") from error
-    kept = sorted(node for node in table if node.startswith(PREFIXES))
     path = work / f"{name}.nodeset.spice"
-    path.write_text("".join(f".nodeset v({node})={table[node]:.6g}\n" for node in kept))
+    path.write_text("".join(line + "\n" for line in nodesets.nodeset_lines(table, nodesets.FRONT_END)))
     return path
 
 

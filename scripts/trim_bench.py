@@ -31,7 +31,6 @@ SLOWEST_PART = 1.45
 # Newton's iteration fails at ss and ff from the running state at tt, and the transient operating point that
 # follows costs four to six times a read. So the two reads at mid codes start from the tt state, and every
 # later read starts from the operating point of the mid read nearest in temperature.
-GUESS_PREFIXES = ("xafe.xcore.", "xafe.xref.", "xafe.xsub.")
 TT_GUESS = ROOT / "benches/include/afe_nodeset.spice"
 
 
@@ -118,8 +117,7 @@ echo "eight_periods = $&eight"
         except ValueError as error:
             raise BenchError(f"read {self.label}: {error}") from error
         path = self.log.with_suffix(".nodeset.spice")
-        path.write_text("".join(f".nodeset v({node})={table[node]:.6g}\n"
-                                for node in sorted(table) if node.startswith(GUESS_PREFIXES)))
+        path.write_text("".join(line + "\n" for line in nodesets.nodeset_lines(table, nodesets.FRONT_END)))
         return path
 
 
@@ -177,7 +175,8 @@ def main():
 
         hot = trim.TRIM_TEMPERATURES[1]
         expected = part.predicted_mhz(hot, first_gain, first_offset)
-        correction = run_all([Read(f"correction_{hot:g}", hot, first_gain, first_offset, expected, nearest(hot))], work)[0]
+        correction = run_all([Read(f"correction_{hot:g}", hot, first_gain, first_offset, expected, nearest(hot))],
+                             work)[0]
         part.correct(first_gain, first_offset, correction.count)
         gain_code, offset_code, _ = trim.fit(part)
         predicted = trim.predicted_error(part, gain_code, offset_code)
