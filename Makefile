@@ -18,7 +18,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists layout conversion conversion-fine startup-ramps test pytest signoff clean
+.PHONY: all netlists layout conversion test pytest signoff clean
 .DELETE_ON_ERROR:
 .PRECIOUS: xschem/%.sch
 
@@ -65,14 +65,6 @@ build/layout/%.gds: layout/%.tcl
 
 conversion: netlists
 	$(SIGNOFF) sim signoff/fosse_thermo.toml conversion --corner tt
-
-# too long for CI: the fine conversion is about 200 CPU-minutes, and the 1 ms ramp at ff_hot crawls
-CORNER ?= tt
-conversion-fine: netlists
-	$(SIGNOFF) sim long/outside_ci.toml conversion_fine --corner tt
-
-startup-ramps: netlists
-	$(SIGNOFF) sim long/outside_ci.toml startup --corner $(CORNER)
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -47,6 +47,11 @@ let fast[1] = fast_end
 alterparam fast_on=0
 alterparam slow_on=1
 reset
+* Below about 0.1 V of supply every node of the slow copy sits within microvolts of ground, and at ff_hot
+* Newton's loop there failed the default 1 uV node tolerance again and again: the first 20 us of the 1 ms
+* ramp took 48,209 iterations and 160 s, and 1854 iterations and 6 s with 10 uV. The 1 us ramp keeps 1 uV,
+* since its I_PTAT is still settling 20 us after the ramp and moved by 0.23 % with 10 uV at tt.
+option vntol=1e-5
 tran 100n 1.1m
 meas tran slow_20us find i(v.xslow.viptat) at=1.02m
 meas tran slow_end avg i(v.xslow.viptat) from=1.09m to=1.1m

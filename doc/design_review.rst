@@ -174,9 +174,11 @@ revised plan was reviewed again. Findings R come from the circuit, findings P fr
        conversions sent time backwards in d_cosim's Icarus shim, and reltol = 2e-3 moved their counts by
        more than a tenth of the margin, so neither is used there. Every front-end read starts Newton from an
        operating point of its own corner and a nearby temperature, so none takes the 60 us transient
-       (``doc/notes/bench_fixes.rst``). Forty runs start at once, and the fine conversion, about 200
-       CPU-minutes on the drawn core's circuit, runs outside CI as ``make conversion-fine``. The CI stays
-       over its CPU budget, and both stand in ``signoff/pending``.
+       (``doc/notes/bench_fixes.rst``). The controller's clock is a digital node made by XSPICE's
+       ``d_osc``, so its edges no longer cut the analog step, which took the fast conversions 2 to 6 times
+       less CPU and brought the fine conversion back into CI. The start-up bench's 1 ms ramp at ff_hot, which
+       crawled, runs with a 10 uV node tolerance and is back in CI too. Forty runs start at once. The CI
+       stays over its CPU budget, which stands in ``signoff/pending``.
      - The recorded clean-clone CI run, in the README.
    * - P1
      - The period is C·V_TH / I + t_d, so frequency steps do not add, and summed leg steps miss by 0.2 to
@@ -194,7 +196,7 @@ revised plan was reviewed again. Findings R come from the circuit, findings P fr
        startup_open patches the layout script as well as the leaf.
      - ``tests/test_pair_offset.py``. ``signoff sim`` of the pair-offset bench on the extracted core at tt
        (shift 0.95 %, settling 14.0 us). The whole-circuit configuration runs the core's schematic with the
-       wire loads of its layout, because the extraction made the fine conversion too long for CI
+       wire loads of its layout, because the extraction would take the CI near its 120 minutes
        (``signoff/pending``), so there the units are found by name.
    * - P3
      - KLU alone brings the CI to about 260 CPU-minutes, and the drawn core, the model and the flow add to a

@@ -7,11 +7,13 @@ Vdd vdd_src 0 pwl(0 0 10u {vdd})
 Rdd vdd_src vdd 1
 Vss vss 0 0
 
-* pins: 0/vdd sources, 2 ns edges behind 1 kOhm
-* A squared-sine clock would set no breakpoints and halve the timepoints, but the steps that it rejects
-* after an edge send time backwards in the Icarus shim of d_cosim, which ngspice reports as an error.
-Vclk clk_src 0 pulse(0 {vdd} 25n 2n 2n 48n 100n)
-Rclk clk_src clk 1k
+* clk: a digital 10 MHz clock, first rising edge at 26 ns. A 60 us copy of the fast conversion at tt took
+* 100 s with it, and 254 s with a pulse source behind a kit buffer, whose edges cut the step at each period.
+Vclk_ctl clk_ctl 0 1
+aclk clk_ctl clk clock_10mhz
+.model clock_10mhz d_osc(cntl_array=[0 2] freq_array=[1e7 1e7] duty_cycle=0.5 init_phase=86.4
++ rise_delay=1n fall_delay=1n)
+* the other pins: 0/vdd sources, 2 ns edges behind 1 kOhm
 Ven en_src 0 pwl(0 0 {t_en} 0 {t_en+2n} {vdd})
 Ren en_src en 1k
 Vrange range_src 0 {range_code*vdd}

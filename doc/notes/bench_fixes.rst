@@ -68,12 +68,20 @@ Operating points at ss and ff
    5 C away. In the trim bench the reads at mid codes start from the tt state and every later read from the
    operating point of the mid read nearest in temperature.
 
-Start-up ramp at ff_hot that does not finish
-   In two clean-clone runs the start-up bench at ff_hot ran past its time-out. Run alone, its 1 us ramp
-   started the core in 95 CPU-seconds (737 nA 20 us after the ramp), but its 1 ms ramp reached only 77 us
-   of its 1.1 ms in 45 CPU-minutes, with steps near 1 ns while the supply was below 0.2 V. At tt and ss_cold
-   both ramps ran in about 4 CPU-minutes. The cause is not found yet. The bench now runs outside CI
-   (``make startup-ramps``), and its two rows and the fault startup_open stand in ``signoff/pending``.
+Start-up ramp at ff_hot that did not finish
+   In two clean-clone runs the start-up bench at ff_hot ran past its time-out: its 1 ms ramp reached only
+   77 us of its 1.1 ms in 45 CPU-minutes, with steps near 1 ns while the supply was below 0.2 V. The
+   first 20 us of that ramp alone took 1382 accepted and 448 rejected timepoints and 48,209 Newton
+   iterations, 35 a timepoint, and 160 s. A larger itl4, KLU, gear integration and rshunt = 1e12 left it
+   near that (25,770 to 37,854 iterations). With the node tolerance vntol at 10 uV in place of 1 uV it took
+   1854 iterations and 6 s. While the supply is a few tens of millivolts every node sits within microvolts
+   of ground, so Newton's loop kept failing a 1 uV tolerance on nodes that moved by about that much from one
+   iteration to the next. The bench now sets vntol = 10 uV for the 1 ms ramp alone. The 1 us ramp keeps
+   1 uV: its I_PTAT is still settling 20 us after the ramp, and with 10 uV it read 507.49 nA at tt against
+   506.31 nA, a change of 0.23 % in a row whose limit is 1 %. At tt the 1 ms ramp read 505.74 nA with
+   either tolerance. At ff_hot the whole bench then ran in 24 CPU-minutes (``signoff sim``; both ramps
+   started, 738.1 nA 20 us after the 1 us ramp and 738.9 nA after the 1 ms ramp), and it is back in the
+   configuration with the fault startup_open.
 
 Stability biased from the core
    With the start-up re-armed, the stability bench's operating point is the running one at every corner

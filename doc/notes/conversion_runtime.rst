@@ -136,4 +136,28 @@ Runs of the drawn core's revision
    ss_cold and ff_hot in an earlier form of it with three groups, each settled from the tt state. A trim at
    ff_hot took 20.5 CPU-minutes (1228 s for the 32 reads) with 8559dd1's bench.
    The fast conversion at tt took 56 CPU-minutes in a clean-clone run of 6268206, so the fine conversion needs
-   about 200, and it runs outside CI as ``make conversion-fine``.
+   about 200, and it ran outside CI until the clock became events (below).
+
+The clock as events
+   The pulse clock behind the controller's kit buffer set four breakpoints a period, and after each edge
+   ngspice cut the step and grew it again over the whole front end: about 35 of the 44 timepoints of a
+   100 ns period. The controller's clock input is now a digital node. The bench makes the 10 MHz clock with
+   XSPICE's ``d_osc`` (first rising edge at 26 ns), and the controller in Icarus takes it as events, so a
+   clock edge costs the analog part one forced timepoint and no cut of the step. The 10 MHz clock comes from
+   the chip's digital domain and feeds only flops, which are simulated in Icarus with no supply current, so
+   its kit buffer drew current only from the bench's ideal supply; the oscillator's input cell, which loads
+   the ramp comparator's output, stays. The active-current bench keeps its analog clock, since the
+   controller's switching current is its figure.
+
+   ==========================  ===============  ===============  ====================================
+   Run (``signoff sim``)       pulse, CPU       events, CPU      figures with events
+   ==========================  ===============  ===============  ====================================
+   60 us copy, tt              254 s            100 s            T8 7.706577 and 7.707224 us
+   fast conversion, tt         56 min (in CI)   16.7 min         done 435.427 us, count 425, error 0.31
+   fast conversion, ff_hot     72 min (in CI)   37.0 min         done 435.427 us, count 930, error 0.18
+   ==========================  ===============  ===============  ====================================
+
+   The two 60 us copies ran side by side on an idle machine; the clean-clone figures of the pulse clock ran
+   among forty others and are slower for that. The copy's event clock rose half a period later than the
+   pulse (the bench's clock now rises at 26 ns, as the pulse did), and its eight-period time differs by
+   0.008 %. No time reversal was printed in any of the runs.

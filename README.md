@@ -74,16 +74,6 @@ controller's flow and the datasheet). The wake-up and the pair-offset settling w
 the plan's wake-up section. Earlier figures on the extracted core, from `signoff sim` runs with an earlier
 gain word: trim_error 0.56 C at tt, δ 0.99 % at ff_hot, pair-offset shift 0.95 % and settling 14.0 us at tt.
 
-Two benches run outside CI, from `long/outside_ci.toml`, and their rows stand in `signoff/pending`. The fine
-conversion is 1690 us of whole-circuit transistor simulation. The fast conversion at tt (460 us) took 56
-CPU-minutes, so the fine one needs about 200 on one core, which CI's 120 minutes cannot hold. It runs as `make
-conversion-fine`, and no complete run of it on this revision has finished (on the first whole circuit its count
-was within 0.88 counts of its own periods). The start-up bench's 1 ms ramp at ff_hot crawls below 0.2 V of
-supply. A block run of it reached 77 us of its 1.1 ms in 45 CPU-minutes, while the 1 us ramp at ff_hot started
-in 95 CPU-seconds (737 nA 20 us after the ramp). At tt and ss_cold both ramps started in the clean-clone run. It
-runs as `make startup-ramps CORNER=tt`, and the planted fault startup_open, whose row is startup_1ms, waits with
-it.
-
 The crossings of the corner ranges are in `doc/notes/crossings.rst`, where every block met its row.
 
 ### CI time
@@ -121,8 +111,6 @@ so its wall and CPU times are not recorded yet.
 ```
 make          # netlists the leaf schematics, draws the core's layout and runs a whole-circuit conversion at tt
 make test     # the script tests, then signoff run on each configuration in signoff/
-make conversion-fine   # the fine-range conversion at tt, about 200 CPU-minutes
-make startup-ramps CORNER=tt   # the start-up bench on 1 us and 1 ms supply ramps
 ```
 
 `make test` needs the project's sign-off tool, `signoff`, on the PATH, with ngspice (XSPICE and d_cosim),
@@ -131,9 +119,8 @@ The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed o
 everything that failed stands in `signoff/pending`, which lists every row, cell and fault that is not met or
 not built yet. `make test` lets signoff start forty runs at once (`SIGNOFF_JOBS`) and lets the kernel share the
 cores among them, because signoff starts its runs in the order of the rows and the longest ones come late in
-that order. The two configurations run side by side, and their logs are printed when both are done. The fine
-conversion and the start-up ramps are too long for CI and run as `make conversion-fine` and `make
-startup-ramps`.
+that order. The two configurations run side by side, and their logs are printed when both are done. One bench
+at one corner runs as `signoff sim signoff/fosse_thermo.toml BENCH --corner tt`.
 
 ## Design
 
