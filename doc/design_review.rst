@@ -214,4 +214,6 @@ revised plan was reviewed again. Findings R come from the circuit, findings P fr
      - A core that stops during COUNT gives a short count with done high, which reads cold.
      - moderate
      - A watchdog in COUNT makes the count read 16383 after a gap of more than 64 clock cycles.
-     - Not built yet: the controller's watchdog and its logic bench cases come with the real-number model.
+     - The logic bench's cases with an oscillator that stops mid-window, stops for 15 us and restarts,
+       never starts in COUNT, and periods of 6.4 us (counted) and 6.5 us (16383). A core that stops in the
+       window's last 64 cycles is not seen and reads short by up to 10 counts at 1.5 MHz.

@@ -1,11 +1,12 @@
 // Conversion controller of fosse-thermo.
 //
-// A conversion starts when en rises: the analog part is powered up for a 256-cycle wake-up, then the
-// oscillator periods are counted for a window of 4096 (fast) or 16384 (fine) clk cycles, chosen by range
-// when en rises. The count is then held with done high and the analog part powered down until en falls.
-// Oscillator periods are seen as edges of a toggle flop in the oscillator's own domain, brought into the
-// clk domain by a two-flop synchroniser. If wake-up saw fewer than two periods in its last 128 cycles the
-// oscillator is taken as dead and count reads full scale, which reads hot.
+// When en rises the analog part is powered up for a 256-cycle wake-up, and the oscillator periods are then
+// counted over a window of 4096 (fast) or 16384 (fine) clk cycles, chosen by range as en rises. The count is
+// held with done high and the analog part powered down until en falls. Periods arrive as edges of a toggle
+// flop in the oscillator's own domain, through a two-flop synchroniser. The count reads full scale, which
+// reads hot, when wake-up saw fewer than two periods in its last 128 cycles or when a watchdog in the window
+// sees more than 64 cycles pass without a period. A core that stops in the last 64 cycles of the window is
+// not seen, and its count is short by those cycles' periods (10 at most at 1.5 MHz).
 `timescale 1ns / 1ps
 
 module thermo_ctrl (
@@ -22,6 +23,7 @@ module thermo_ctrl (
     localparam int unsigned CHECK_CYCLES = 128;
     localparam int unsigned FAST_CYCLES = 4096;
     localparam int unsigned FINE_CYCLES = 16384;
+    localparam logic [6:0]  GAP_LIMIT = 7'd64;
     localparam logic [13:0] FULL_SCALE = 14'h3fff;
 
     // Gray-coded so that en_a and done come glitch-free straight from the state register.
@@ -77,6 +79,7 @@ module thermo_ctrl (
     logic [13:0] cycles;
     logic        fine;
     logic [1:0]  wake_periods;
+    logic [6:0]  gap;
     logic        window_end;
 
     assign window_end = fine ? (cycles == 14'(FINE_CYCLES - 1)) : (cycles == 14'(FAST_CYCLES - 1));
@@ -87,6 +90,7 @@ module thermo_ctrl (
             cycles       <= '0;
             fine         <= 1'b0;
             wake_periods <= '0;
+            gap          <= '0;
             count        <= '0;
         end else begin
             case (state)
@@ -102,6 +106,7 @@ module thermo_ctrl (
                         wake_periods <= wake_periods + 2'd1;
                     if (cycles == 14'(WAKE_CYCLES - 1)) begin
                         cycles <= '0;
+                        gap    <= '0;
                         count  <= '0;
                         state  <= COUNT;
                     end else begin
@@ -112,6 +117,17 @@ module thermo_ctrl (
                 COUNT: begin
                     if (period_seen && count != FULL_SCALE)
                         count <= count + 14'd1;
+
+                    // gap watchdog
+                    // At 64 the next period can come no sooner than 65 cycles after the last one (or after
+                    // COUNT began). The count stops at full scale, so no sticky flag is needed.
+                    if (period_seen)
+                        gap <= '0;
+                    else if (gap != GAP_LIMIT)
+                        gap <= gap + 7'd1;
+                    if (gap == GAP_LIMIT)
+                        count <= FULL_SCALE;
+
                     if (window_end) begin
                         if (wake_periods != 2'd2)
                             count <= FULL_SCALE;
