@@ -51,8 +51,11 @@ reset
 * Newton's loop there failed the default 1 uV node tolerance again and again: the first 20 us of the 1 ms
 * ramp took 48,209 iterations and 160 s, and 1854 iterations and 6 s with 10 uV. The 1 us ramp keeps 1 uV,
 * since its I_PTAT is still settling 20 us after the ramp and moved by 0.23 % with 10 uV at tt.
+* The 1 ms ramp also takes steps of up to 1 us in place of the 100 ns that tran's step sets by default. Its
+* I_PTAT read the same to 0.01 nA at tt and ff_hot. The 1 us ramp keeps 100 ns, because at ff_hot a 1 us
+* limit moved its still-settling I_PTAT by 0.34 %.
 option vntol=1e-5
-tran 100n 1.1m
+tran 100n 1.1m 0 1u
 meas tran slow_20us find i(v.xslow.viptat) at=1.02m
 meas tran slow_end avg i(v.xslow.viptat) from=1.09m to=1.1m
 let ok_1us = (fast[0] gt 50e-9) * (abs(fast[0] / fast[1] - 1) lt 0.01)

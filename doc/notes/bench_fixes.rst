@@ -83,6 +83,12 @@ Start-up ramp at ff_hot that did not finish
    started, 738.1 nA 20 us after the 1 us ramp and 738.9 nA after the 1 ms ramp), and it is back in the
    configuration with the fault startup_open.
 
+   The 1 ms ramp also takes steps of up to 1 us in place of the 100 ns that ``tran 100n`` sets by default.
+   Its I_PTAT read 505.74 nA at tt and 738.85 nA at ff_hot with either limit. With a 1 us limit on the 1 us
+   ramp as well, the whole bench took 31 s at tt against 149 s and 744 s at ff_hot against 1437 s, but the
+   1 us ramp's I_PTAT at ff_hot, still settling 20 us after the ramp, read 735.57 nA against 738.09 nA
+   (0.34 %, more than a tenth of that row's margin), so that ramp keeps 100 ns.
+
 Stability biased from the core
    With the start-up re-armed, the stability bench's operating point is the running one at every corner
    (I_PTAT of 506, 363 and 741 nA at tt, ss_cold and ff_hot), so the OTA is biased by the core. The phase
