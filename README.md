@@ -24,10 +24,11 @@ subtractor straightens it and applies the trim, and a relaxation oscillator turn
 
 ## Results
 
-The figures below come from a clean-clone run of `.ci/run` on 6268206 (8 cores, empty HOME), read from its
-run logs. That run had not ended when they were written (see CI time). The whole-circuit configuration simulates the core's schematic with the wire loads of its layout
+The figures below come from a clean-clone run of `.ci/run` on 55dfd61 (8 cores, empty HOME), read from its
+run folder. The whole-circuit configuration simulates the core's schematic with the wire loads of its layout
 lumped to vss ("loaded" below), and the core's own configuration simulates its extraction. Nothing is signed
-off while rows stand in `signoff/pending`.
+off while rows stand in `signoff/pending`. The datasheet (`doc/datasheet.rst`) has the same figures in its
+electrical table, with plots.
 
 `signoff run signoff/thermo_core.toml` ended SIGNOFF PASS: Magic's and KLayout's DRC with zero errors, LVS
 matched (191 devices and 6 ports), the planted fault mirror_unit_open caught by LVS, and core_start met on the
@@ -49,28 +50,30 @@ The whole circuit, loaded core, from the same run:
 | trim_error_stretch (printed) | 1.5 C | 0.56 C | 1.13 C | **1.55 C** |
 | trim_error_mismatch (own, 5 seeds) | 2.5 C | worst 1.03 C (0.62, 0.69, 0.42, 0.73, 1.03) | | |
 | trim codes (gain, offset), t_d | | 46, 39, 8.1 ns | 94, 35, 6.9 ns | 3, 44, 9.1 ns |
-| resolution_fast | 1 C | 0.383 C | 0.481 C | 0.286 C |
+| resolution_fast | 1 C | 0.383 C | 0.479 C | 0.286 C |
 | resolution_fine | 0.25 C | 0.096 C | 0.120 C | 0.071 C |
 | monotonic, least rise for 5 C at 1.6 and 1.95 V | 1 count | 13.2, 13.2 | 10.4, 10.4 | 17.5, 17.5 |
 | conversion_time | 450 us | 435.4 us | 435.4 us | 435.4 us |
-| conversion (count against own periods) | 2 counts | 0.25 | 0.79 | 0.54 |
-| conversion_fine | 2 counts | outside CI (below) | | |
+| conversion (count against own periods) | 2 counts | 0.31 | 0.78 | 0.18 |
+| conversion_fine | 2 counts | 0.15 | | |
 | nonlinearity δ of I_OSC | 2 % | 0.73 % | 0.86 % | 0.83 % |
 | supply_shift | 1 C | 0.65 C | 0.54 C | 0.84 C |
 | wakeup | 10 us | | **28.1 us** | |
-| startup_1us, startup_1ms | 1 | 1, 1 | 1, 1 | **does not finish** (below) |
+| startup_1us, startup_1ms | 1 | 1, 1 | 1, 1 | 1, 1 |
 | untrimmed_spread (σ/mean, 30 seeds) | 2 % | 1.42 % | | |
-| active_current | 25 uA | 16.8 uA (front end 11.2, controller 5.5) | | |
+| active_current | 25 uA | 17.2 uA (front end 11.2, controller 5.9) | | |
 | powerdown_current | 100 nA | | | 14.4 nA |
 | powerdown_stretch (printed) | 20 nA | | | 14.4 nA |
 | stability (phase margin, biased from the core) | 45 deg | 75.5 deg | 73.8 deg | 79.7 deg |
 | charged_enable_edges (own) | 5 edges | 10 | 9 | 11 |
 | pair_offset_shift (own) | 5 % | 0.94 % | 4.55 % | 2.61 % |
 | pair_offset_settle (own) | 20 us | 10.8 us | **37.4 us** | **22.5 us** |
-| logic_bench, logic_reset | 0 | 0, 0 | | |
+| logic_bench, logic_reset (56 checks; reset) | 0 | 0, 0 | | |
+| flow_violations, setup and hold slack (slow and fast corners) | 0, ≥ 0 ns, ≥ 0 ns | 0, 76.7 ns, 0.135 ns | | |
 
-The rows in bold are missed and stand in `signoff/pending` with the rows not built yet (the model, the
-controller's flow and the datasheet). The wake-up and the pair-offset settling wait for the core's re-size in
+The rows in bold are missed and stand in `signoff/pending` with the rows not built yet (the real-number
+model and its planted fault trim_bits_reversed). The planted faults startup_open (start-up rows) and
+window_off_by_one (logic bench) were caught. The wake-up and the pair-offset settling wait for the core's re-size in
 the plan's wake-up section. Earlier figures on the extracted core, from `signoff sim` runs with an earlier
 gain word: trim_error 0.56 C at tt, δ 0.99 % at ff_hot, pair-offset shift 0.95 % and settling 14.0 us at tt.
 
@@ -78,33 +81,46 @@ The crossings of the corner ranges are in `doc/notes/crossings.rst`, where every
 
 ### CI time
 
-The first whole circuit's CI took 351 to 370 CPU-minutes and 92 to 97 minutes of wall time on 8 cores, against
-budgets of 150 CPU-minutes and 60 minutes. This revision's circuit costs more a simulated microsecond (388
-devices and 1974 equations in the front end, 1.2 ms a Newton iteration), and at ss and ff most front-end runs
-fell back to a 60 us transient operating point, so two earlier clean-clone runs were stopped far from the end.
-
-Each front-end read now starts Newton from an operating point of its own corner and a nearby temperature
-(`doc/notes/bench_fixes.rst`), and the fine conversion and the start-up ramps run outside CI. A clean-clone run
-of 8559dd1 (still holding both) and one of 6268206 were made. The second had used 571 CPU-minutes at 100
-minutes, when these figures were written, with every run done but the start-up run at ff_hot, which crawled
-toward its 60-minute time-out (near 125 minutes). The runs that decide its length started late in signoff's row
-order: the start-up runs after 50 minutes and the active-current run after 60. Its CPU a bench, read from /proc
-while it ran (CPU-minutes, all corners and samples together):
+The budgets are 60 minutes of wall time on 8 cores and 150 CPU-minutes for `make test`. A clean-clone run of
+`.ci/run` on 55dfd61 (8 cores, empty HOME) took 5985 s of wall time for `make test` and 562 CPU-minutes
+(user and system time of the whole run), so both budgets are missed, and cpu_budget stands in
+`signoff/pending`. Until its 59th minute it shared the machine with the last ngspice run of an earlier
+clean-clone run and, for about ten minutes, with two short ngspice runs of the noise deck. Its CPU a bench,
+read from /proc while it ran (CPU-minutes, all corners and samples together):
 
 | Bench | CPU-min | Bench | CPU-min |
 |---|---|---|---|
-| conversion (3 corners) | 171 (ss_cold 43, tt 56, ff_hot 72) | resolution (9 runs) | 157 |
-| trim (3 corners and 5 seeds at tt) | 134 | startup (ff_hot not finished) | 35 |
-| supply | 20 | active | 27 |
-| sweep, mismatch, pair offset | 5 each | core_start (thermo_core) | 3 |
+| conversion (3 corners) | 71 (ss_cold 10, tt 17, ff_hot 43) | resolution (9 runs) | 149 |
+| trim (3 corners and 5 seeds at tt) | 130 | conversion_fine (tt) | 67 |
+| active | 38 | startup (ff_hot 28) | 33 |
+| faults (startup_open, window_off_by_one) | 24 | supply | 18 |
+| sweep, mismatch, pair offset | 4 to 5 each | core_start (thermo_core) | 3 |
 
-The rest (wake-up, stability, powerdown, charged enable, logic) took a minute or less each. The CI is far over
-its 150 CPU-minute budget, which stands in `signoff/pending` with the attempts in
-`doc/notes/conversion_runtime.rst`. The committed configuration differs from that run in two ways. The start-up
-bench is out of CI, and forty runs start at once with 110-minute time-outs in place of sixteen with the
-conversions favoured, because the longest runs came late in signoff's row order. With about 550 CPU-minutes of
-work on 8 cores that should end near 75 minutes. No whole CI run of the committed configuration has been made,
-so its wall and CPU times are not recorded yet.
+The rest (wake-up, stability, powerdown, charged enable, logic) took a minute or less each, and the flow,
+whose OpenROAD and KLayout processes the /proc reader did not list, about 6 alone. The sign-off of
+`signoff/fosse_thermo.toml` spent 4655 s on its rows and 1317 s on its two faults, which signoff runs
+after the rows.
+
+What brought the run down from the earlier ones (`doc/notes/conversion_runtime.rst`,
+`doc/notes/bench_fixes.rst`):
+
+- Every front-end read starts Newton from an operating point of its own corner and a nearby temperature, so
+  none takes the 60 us transient operating point.
+- The controller's clock is a digital node made by XSPICE's `d_osc`, so its edges no longer cut the analog
+  step. Run alone with `signoff sim`, the fast conversions took 7, 17 and 37 CPU-minutes at ss_cold, tt and
+  ff_hot, where an earlier clean-clone run had used 43, 56 and 72, and the fine conversion (59 alone) is back
+  in CI.
+- The start-up bench's 1 ms ramp runs with a 10 uV node tolerance and a 1 us step limit. At ff_hot it had
+  crawled below 0.2 V of supply. The bench is back in CI with the fault startup_open.
+- The trim and resolution runs, seventeen chains of short reads, run at nice 10. A clean-clone run of 4eff26f
+  without that gave every run an equal share, so the fine conversion got about a quarter of a core for an
+  hour and the rows took 6185 s, and with the start-up fault's 1 ms ramp still at 100 ns steps (1442 s) its
+  `make test` took 7641 s, past CI's 120 minutes.
+
+The longest single run is the fine conversion, 1690 us of whole-circuit transistor simulation, and the front
+end costs 1.2 ms a Newton iteration (388 devices, 1974 equations). The trim and resolution benches, about 290
+CPU-minutes together, are chains of such front-end reads at every temperature, code and seed that their rows
+name.
 
 ## Building and testing
 
@@ -128,8 +144,11 @@ The leaf SPICE in `spice/leaf/` is the edited source of each leaf, with the reas
 device, and the sizing equations are in the leaves' notes in `doc/notes/`. `xschem/typeout.py` types each leaf
 out as an xschem schematic in `xschem/`, and `make` netlists the schematics into `build/`.
 `spice/thermo_afe.spice` wires the four leaves together, and `spice/fosse_thermo.spice` adds the controller,
-which runs in Icarus through ngspice's d_cosim in the whole-circuit benches. `rtl/thermo_ctrl.sv` is the
-controller, and `rtl/synth.tcl` maps it onto sky130_fd_sc_hd for the transistor-level active-current bench.
+which runs in Icarus through ngspice's d_cosim in the whole-circuit benches. There the 10 MHz clock enters the
+controller as digital events, since it comes from the chip's digital domain and feeds only flops
+(`doc/notes/conversion_runtime.rst`). `rtl/thermo_ctrl.sv` is the controller, and `rtl/synth.tcl` maps it
+onto sky130_fd_sc_hd for the transistor-level active-current bench. `flow/run_flow.sh` takes the controller
+through the stock OpenROAD flow on sky130hd at the slow and fast corners (`doc/notes/flow.rst`).
 
 The core is drawn by `layout/thermo_core.tcl`, one Magic script with every device size in a table at its top,
 which places the kit's device cells in rows and joins them with straight wires (`doc/notes/thermo_core_layout.rst`,
@@ -162,7 +181,11 @@ current while en_a is high, so the core starts from any zero-current state, not 
 A conversion takes 4355 clock cycles (435.5 us) in the fast range: two cycles of reset release, one idle
 cycle, 256 cycles of wake-up and the 4096-cycle window. The count is read after trim as
 T = -40 C + 165 C · (count / W − 0.5 MHz) / 1 MHz, with W = 409.6 us or 1638.4 us. If wake-up saw fewer than two
-oscillator periods in its last 128 cycles, the count reads 16383, which reads hot.
+oscillator periods in its last 128 cycles, or more than 64 cycles pass without a period in the window, the count
+reads 16383, which reads hot. A core that stops in the window's last 64 cycles is not seen, and its count is
+short by up to 10 at 1.5 MHz.
 
-The trim procedure is in `doc/trim.rst` and `scripts/trim.py`. The design review and the runs that cover its
+The datasheet is `doc/datasheet.rst`. `python3 scripts/plots.py RUN_FOLDER --run-name "..."` makes its plots and
+electrical table in `doc/datasheet/` from a sign-off run folder of `signoff/fosse_thermo.toml`. The trim
+procedure is in `doc/trim.rst` and `scripts/trim.py`. The design review and the runs that cover its
 findings are in `doc/design_review.rst`, and each design failure met on the way has a note in `doc/notes/`.
