@@ -77,6 +77,8 @@ for line in path.read_text().splitlines():
         if section is None:
             fail(f"slack outside a corner in {path}")
         slack[section].append(float(match.group(1)))
+    elif line.strip() and not re.fullmatch(r"Group\s+Slack|-+", line.strip()):
+        fail(f"unparsed line in {path}: {line.strip()}")
 worst = {}
 for check in ("setup", "hold"):
     values = []
