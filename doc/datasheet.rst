@@ -204,6 +204,15 @@ current that is not yet within 1 %. The core is slow because its matched mirrors
 tens to a few hundred nA. A re-size of the core to a shorter L at a higher current is planned, and until then
 the wake-up row stands as not met.
 
+The wake-up bench also writes I_OSC on a 50 ns grid from 5 us before en_a rises, divided by its final value
+(the mean from 45 to 50 us after the edge). The plot below is made from those samples. The lower panel zooms
+in on the ±1 % band, and the dashed line marks where I_OSC enters it for the last time.
+
+.. figure:: datasheet/wakeup.png
+
+   I_OSC over its final value after en_a rises at ss_cold, from the wake-up bench in the sign-off run named
+   at the foot of the plot.
+
 Electrical characteristics
 --------------------------
 
@@ -251,6 +260,16 @@ at ff_hot.
 
    Local slope of I_OSC against its average slope, from the sweep bench in the signoff run of commit 55dfd61
    in a clean clone (output held at 0.25 V, mid trim codes).
+
+The model rows come from the real-number model (``model/thermo_model.sv``), which the model bench fits to
+the transistors at each corner. The model is trimmed by ``scripts/trim.py`` from its own counts, as a part
+would be, and then read in the fine range every 5 C from -40 to 125 C. The plot shows each reading less the
+true temperature, with the limit of the model_error row drawn on both sides.
+
+.. figure:: datasheet/model_error.png
+
+   Error of the real-number model after the two-point trim, from the model bench in the sign-off run named
+   at the foot of the plot.
 
 Noise
 -----
@@ -307,13 +326,10 @@ Layout of the core
    common centroid, the mirrors and the peaking pair are common-centroid arrays with dummies, and R_b and R_p
    are equal res_high_po segments interleaved in one block.
 
-Not built yet
--------------
+Not in a sign-off run yet
+-------------------------
 
-The real-number model of the core, oscillator and counter is not built yet, so the model rows (error after
-trim over -40 to 125 C in the fine range, and the model's agreement with the transistors) have no figure, and
-there is no plot of the error after trim against temperature. The trim row on transistors at -40, 27 and
-125 C is in the table.
-
-There is no plot of the wake-up waveform. The wake-up bench prints only its settling time and saves no
-samples, so no run folder holds the waveform.
+No sign-off run has included the model bench or the wake-up bench's samples yet. Until one does, the model
+rows (error after trim over -40 to 125 C in the fine range, and the model's agreement with the transistors)
+have no figure, and the wake-up and model error plots above are not made. The trim row on transistors at
+-40, 27 and 125 C is in the table.

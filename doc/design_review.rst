@@ -36,8 +36,10 @@ Findings of the first review
    * - 3
      - A model with slope and offset only cannot agree with transistors that bow from curvature and dead time.
      - serious
-     - The model takes slope, offset, curvature, leg steps, t_d and wake-up from block runs.
-     - ``model_agreement``: not built yet.
+     - The model takes I_OSC at mid codes as a quartic fitted to a sweep, the trim words from sweeps and leg
+       reads at both trim temperatures, C·V_TH and t_d from the oscillator alone, and the wake-up time.
+     - ``model_agreement`` at every corner, met at tt and ss_cold and missed at ff_hot (in
+       ``signoff/pending``, three fits in ``doc/notes/model.rst``).
    * - 4
      - With en high while vdd ramps, the state register comes up at random and can land in DONE.
      - serious
@@ -69,7 +71,7 @@ Findings of the first review
      - The error budget left out tc2 and understated dead time, lattice and quantisation: 2.5 C in all.
      - serious
      - With the PTAT² correction and t_d under 10 ns the budget is ±1.7 C.
-     - ``trim_error`` at every corner. ``model_error``: not built yet.
+     - ``trim_error`` at every corner. ``model_error`` at every corner, over -40 to 125 C in 5 C steps.
    * - 10
      - The plan's CPU estimate came to 245 CPU-min, over the 30-minute aim on 8 cores.
      - serious
@@ -217,3 +219,17 @@ revised plan was reviewed again. Findings R come from the circuit, findings P fr
      - The logic bench's cases with an oscillator that stops mid-window, stops for 15 us and restarts,
        never starts in COUNT, and periods of 6.4 us (counted) and 6.5 us (16383). A core that stops in the
        window's last 64 cycles is not seen and reads short by up to 10 counts at 1.5 MHz.
+   * - P6
+     - Trim codes read with a misordered word go unnoticed, because a trim from measured legs takes any leg
+       order in its stride.
+     - moderate
+     - ``scripts/trim.py`` refuses a word whose legs, as read, do not each step 1.4 to 2.8 times the one below.
+     - The planted fault trim_bits_reversed, caught by ``model_error``. ``tests/test_trim.py`` cases with a
+       reversed offset word and a gain leg at half weight.
+   * - P7
+     - The window's length is set by one compare, and a window one cycle short reads 0.024 % low in the fast
+       range, less than a count at the cold end.
+     - moderate
+     - The controller testbench checks the cycles from en to done and every count against the periods that it
+       sees in the window.
+     - The planted fault window_off_by_one, caught by ``logic_bench``.

@@ -22,6 +22,12 @@ WINDOW_FAST_US = 409.6
 T_LOW = -40.0
 T_HIGH = 125.0
 READ = re.compile(r"^at (\S+) C: first edge (\S+) us, eight periods (\S+) us\s*$")
+NUMBER = r"[-+]?\d+(?:\.\d+)?"
+MODEL_READ = re.compile(rf"^model at ({NUMBER}) C: count (\d+), reads ({NUMBER}) C\s*$")
+MODEL_TEMPERATURES = [T_LOW + 5.0 * step for step in range(34)]
+MODEL_LIMIT = 2.5
+WAKEUP_HEADER = ["time_us", "i_osc_over_final"]
+SETTLE_BAND = 0.01
 
 # values.csv names each figure's netlist. A command that simulates no circuit, such as the controller's
 # bench in Icarus, reads as "configured" there.
@@ -86,6 +92,72 @@ def read_bend(path):
         raise PlotError(str(error)) from error
     steps = local_bend(points)
     return steps, sum(abs(r) for _, r in steps) / len(steps)
+
+
+def read_wakeup(path):
+    """(time after en_a rises in us, I_OSC over its final value) from the wake-up bench's samples."""
+    try:
+        lines = Path(path).read_text(errors="replace").splitlines()
+    except OSError as error:
+        raise PlotError(f"{path}: {error.strerror}") from error
+    if not lines or lines[0].split() != WAKEUP_HEADER:
+        raise PlotError(f"{path}: no header line '{' '.join(WAKEUP_HEADER)}'")
+
+    points = []
+    for number, line in enumerate(lines[1:], 2):
+        try:
+            time, ratio = (float(field) for field in line.split())
+        except ValueError:
+            raise PlotError(f"{path}:{number}: cannot read '{line}'") from None
+        points.append((time, ratio))
+
+    if len(points) < 2:
+        raise PlotError(f"{path}: {len(points)} samples")
+    times = [t for t, _ in points]
+    if any(b <= a for a, b in zip(times, times[1:])):
+        raise PlotError(f"{path}: the sample times do not rise")
+    try:
+        settle_time(points)
+    except PlotError as error:
+        raise PlotError(f"{path}: {error}") from None
+    return points
+
+
+def settle_time(points, band=SETTLE_BAND):
+    """The time at which I_OSC last enters the band about its final value, between two samples."""
+    outside = [index for index, (_, ratio) in enumerate(points) if abs(ratio - 1) > band]
+    if not outside:
+        raise PlotError("I_OSC is inside the band from the first sample, so the samples miss the enable edge")
+    last = outside[-1]
+    if last == len(points) - 1:
+        raise PlotError(f"I_OSC is still {100 * (points[-1][1] - 1):+.2f} % from its final value at the last sample")
+    (t1, r1), (t2, r2) = points[last], points[last + 1]
+    edge = 1 + band if r1 > 1 else 1 - band
+    return t1 + (t2 - t1) * (edge - r1) / (r2 - r1)
+
+
+def read_model(path):
+    """(temperature, reading - temperature) for each read of the trimmed model that the model bench prints."""
+    try:
+        lines = Path(path).read_text(errors="replace").splitlines()
+    except OSError as error:
+        raise PlotError(f"{path}: {error.strerror}") from error
+
+    points = []
+    for number, line in enumerate(lines, 1):
+        if not line.startswith("model at "):
+            continue
+        match = MODEL_READ.match(line)
+        if match is None:
+            raise PlotError(f"{path}:{number}: cannot read '{line}'")
+        temperature, reading = float(match.group(1)), float(match.group(3))
+        points.append((temperature, reading - temperature))
+
+    if len(points) != len(MODEL_TEMPERATURES):
+        raise PlotError(f"{path}: {len(points)} model reads, not {len(MODEL_TEMPERATURES)}")
+    if [t for t, _ in points] != MODEL_TEMPERATURES:
+        raise PlotError(f"{path}: the model reads are not -40 to 125 C in 5 C steps")
+    return points
 
 
 def read_rows(config):
@@ -228,12 +300,14 @@ def electrical_rst(rows, values, pending, run_name):
 
 # plots
 
-def new_figure(title, source):
-    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-    axes.set_title(title, fontsize=11)
+def new_figure(title, source, rows=1):
+    figure, axes = plt.subplots(rows, 1, figsize=(6, 2 + 2 * rows), dpi=100, sharex=True, squeeze=False)
+    axes = list(axes[:, 0])
+    axes[0].set_title(title, fontsize=11)
     figure.text(0.01, 0.01, source, fontsize=7, color="0.3")
-    axes.grid(True, color="0.85", linewidth=0.6)
-    return figure, axes
+    for panel in axes:
+        panel.grid(True, color="0.85", linewidth=0.6)
+    return figure, axes[0] if rows == 1 else axes
 
 
 def save(figure, path):
@@ -265,6 +339,42 @@ def plot_bend(bends, out, run_name):
     save(figure, out / "nonlinearity.png")
 
 
+def plot_wakeup(points, out, run_name):
+    figure, (whole, near) = new_figure("Wake-up of I_OSC after en_a rises, ss_cold",
+                                       f"{run_name}: spec/wakeup/ss_cold/wakeup.txt", rows=2)
+    settle = settle_time(points)
+    times, ratios = [t for t, _ in points], [r for _, r in points]
+
+    # The lower panel zooms in on the final value, because the band is too thin to see at full scale.
+    for panel in (whole, near):
+        panel.axhspan(1 - SETTLE_BAND, 1 + SETTLE_BAND, color="tab:green", alpha=0.25, linewidth=0,
+                      label="±1 % of final")
+        panel.plot(times, ratios, color="tab:blue", label="I_OSC / final")
+        panel.axvline(settle, color="tab:red", linestyle="--", linewidth=1, label=f"within 1 % at {settle:.1f} us")
+    near.set_ylim(1 - 5 * SETTLE_BAND, 1 + 5 * SETTLE_BAND)
+    whole.set_ylabel("I_OSC / final value")
+    near.set_ylabel("I_OSC / final value")
+    near.set_xlabel("Time after en_a rises (us)")
+    whole.legend(loc="upper right", fontsize=8)
+    save(figure, out / "wakeup.png")
+
+
+def plot_model(errors, out, run_name):
+    figure, axes = new_figure("Error of the real-number model after two-point trim, fine range",
+                              f"{run_name}: spec/model/CORNER/command.log")
+    for corner, points in errors.items():
+        axes.plot([t for t, _ in points], [e for _, e in points], marker=".", label=corner)
+    axes.axhline(MODEL_LIMIT, color="tab:red", linestyle="--", linewidth=1, label=f"±{MODEL_LIMIT:g} C limit")
+    axes.axhline(-MODEL_LIMIT, color="tab:red", linestyle="--", linewidth=1)
+    largest = max(abs(e) for points in errors.values() for _, e in points)
+    bound = max(1.2 * MODEL_LIMIT, 1.1 * largest)
+    axes.set_ylim(-bound, bound)
+    axes.set_xlabel("Temperature (C)")
+    axes.set_ylabel("Reading − temperature (C)")
+    axes.legend()
+    save(figure, out / "model_error.png")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, help="a signoff output folder, such as build/signoff/fosse_thermo")
@@ -282,6 +392,8 @@ def main():
             raise PlotError(f"{args.run} has no spec folder")
         counts = {corner: read_counts(spec / "resolution" / corner / "command.log") for corner in CORNERS}
         bends = {corner: read_bend(spec / "sweep" / corner / "sweep.txt") for corner in CORNERS}
+        wakeup = read_wakeup(spec / "wakeup" / "ss_cold" / "wakeup.txt")
+        errors = {corner: read_model(spec / "model" / corner / "command.log") for corner in CORNERS}
         table = electrical_rst(read_rows(args.config), read_values(spec / "values.csv"),
                                read_pending(args.pending), run_name)
     except PlotError as error:
@@ -290,8 +402,10 @@ def main():
     args.out.mkdir(parents=True, exist_ok=True)
     plot_counts(counts, args.out, run_name)
     plot_bend(bends, args.out, run_name)
+    plot_wakeup(wakeup, args.out, run_name)
+    plot_model(errors, args.out, run_name)
     (args.out / "electrical.rst").write_text(table)
-    print(f"wrote count.png, nonlinearity.png and electrical.rst into {args.out}")
+    print(f"wrote count.png, nonlinearity.png, wakeup.png, model_error.png and electrical.rst into {args.out}")
 
 
 if __name__ == "__main__":

@@ -14,6 +14,9 @@ GAIN_FIXED_UNITS = 127
 TYPICAL_GAIN_CODE = 54
 WINDOW_FINE_US = 1638.4
 TRIM_TEMPERATURES = (-10.0, 100.0)
+# Each leg of a binary word steps about twice the one below it. The bounds leave room for a count of +-1 on
+# the smallest step read (about 6 counts for gain bit 0 at -10 C) and for leg mismatch.
+BINARY_RATIO = (1.4, 2.8)
 
 # Nominal line: f = 0.5 MHz + (T + 40 C) * 1 MHz / 165 C
 F_COLD_MHZ = 0.5
@@ -117,6 +120,8 @@ class Part:
         self.dead_time = self._fit_dead_time()
         for reading in (self.cold, self.hot):
             reading.solve(self.dead_time)
+            check_binary(reading.temp_c, "gain", reading.gain_weights)
+            check_binary(reading.temp_c, "offset", reading.offset_weights)
         self.hot_scale = 1.0
 
     def _mismatch(self, dead_time):
@@ -179,6 +184,15 @@ class Part:
             raise TrimError("correction count is beyond the dead time")
         predicted = self.current(self.hot.temp_c, gain_code, offset_code) / self.hot_scale
         self.hot_scale = (1.0 / charge) / predicted
+
+
+def check_binary(temp_c, word, weights):
+    """Refuse a word whose legs, as read, do not each step about twice the one below."""
+    for bit in range(1, len(weights)):
+        ratio = weights[bit] / weights[bit - 1]
+        if not BINARY_RATIO[0] <= ratio <= BINARY_RATIO[1]:
+            raise TrimError(f"{temp_c:g} C: {word} bit {bit} steps {ratio:.2f} times bit {bit - 1}, so the {word} "
+                            f"word is not binary-weighted: a leg is open or the word is wired out of order")
 
 
 def charge_current(f_mhz, dead_time):

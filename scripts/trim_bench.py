@@ -121,8 +121,8 @@ echo "eight_periods = $&eight"
         return path
 
 
-def run_all(reads, work):
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+def run_all(reads, work, jobs=JOBS):
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = [pool.submit(read.run, work) for read in reads]
         return [future.result() for future in futures]
 
@@ -143,65 +143,81 @@ def offset_leg_mhz(f_mhz, bit):
     return f_mhz * (1 - 0.01 * 2**bit) if trim.flipped(trim.OFFSET_MID, bit) > 0 else f_mhz
 
 
+class Trimmed:
+    """A part trimmed as on a tester: reads at both trim temperatures, codes, one correction, checks."""
+
+    def __init__(self, work, jobs=JOBS, check_temperatures=CHECK_TEMPERATURES):
+        self.mids = run_all([Read(f"mid_{t:g}", t, trim.GAIN_MID, trim.OFFSET_MID, slowest_mid_mhz(t))
+                             for t in trim.TRIM_TEMPERATURES], work, jobs)
+        self.guesses = {mid.temp_c: mid.operating_point() for mid in self.mids}
+
+        legs = []
+        for mid in self.mids:
+            t = mid.temp_c
+            legs += [Read(f"gain_bit{i}_{t:g}", t, trim.GAIN_MID ^ (1 << i), trim.OFFSET_MID,
+                          gain_leg_mhz(mid.f_mhz, i), self.nearest(t)) for i in range(trim.GAIN_BITS)]
+            legs += [Read(f"offset_bit{i}_{t:g}", t, trim.GAIN_MID, trim.OFFSET_MID ^ (1 << i),
+                          offset_leg_mhz(mid.f_mhz, i), self.nearest(t)) for i in range(trim.OFFSET_BITS)]
+        self.legs = run_all(legs, work, jobs)
+
+        readings = []
+        for mid in self.mids:
+            own = self.legs_at(mid.temp_c)
+            readings.append(trim.Reading(mid.temp_c, mid.count, [r.count for r in own[:trim.GAIN_BITS]],
+                                         [r.count for r in own[trim.GAIN_BITS:]], trim.WINDOW_FINE_US))
+        self.part = trim.Part(readings, trim.WINDOW_FINE_US)
+        self.first_gain, self.first_offset, _ = trim.fit(self.part)
+
+        self.hot = trim.TRIM_TEMPERATURES[1]
+        self.expected = self.part.predicted_mhz(self.hot, self.first_gain, self.first_offset)
+        self.correction = run_all([Read(f"correction_{self.hot:g}", self.hot, self.first_gain, self.first_offset,
+                                        self.expected, self.nearest(self.hot))], work, jobs)[0]
+        self.part.correct(self.first_gain, self.first_offset, self.correction.count)
+        self.gain_code, self.offset_code, _ = trim.fit(self.part)
+        self.predicted = trim.predicted_error(self.part, self.gain_code, self.offset_code)
+
+        self.checks = run_all([Read(f"check_{t:g}", t, self.gain_code, self.offset_code, trim.nominal_mhz(t),
+                                    self.nearest(t)) for t in check_temperatures], work, jobs)
+        self.errors = [trim.reading_c(c.count / trim.WINDOW_FINE_US) - c.temp_c for c in self.checks]
+
+    def nearest(self, temp_c):
+        """Operating point of the mid read nearest in temperature, as a nodeset file."""
+        return self.guesses[min(self.guesses, key=lambda t: abs(t - temp_c))]
+
+    def legs_at(self, temp_c):
+        """The gain legs and then the offset legs read at one trim temperature, in bit order."""
+        return [r for r in self.legs if r.temp_c == temp_c]
+
+    def reads(self):
+        return len(self.mids) + len(self.legs) + 1 + len(self.checks)
+
+    def report(self):
+        for mid in self.mids:
+            print(f"mid codes at {mid.temp_c:g} C: count {mid.count}")
+        print(f"first codes {self.first_gain} and {self.first_offset}, count {self.correction.count} "
+              f"at {self.hot:g} C against {self.expected * trim.WINDOW_FINE_US:.1f} predicted")
+        for check in self.checks:
+            reading = trim.reading_c(check.count / trim.WINDOW_FINE_US)
+            print(f"check at {check.temp_c:g} C: count {check.count}, reads {reading:.3f} C")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.parse_args()
     work = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        mids = run_all([Read(f"mid_{t:g}", t, trim.GAIN_MID, trim.OFFSET_MID, slowest_mid_mhz(t))
-                        for t in trim.TRIM_TEMPERATURES], work)
-
-        guesses = {mid.temp_c: mid.operating_point() for mid in mids}
-
-        def nearest(temp_c):
-            return guesses[min(guesses, key=lambda t: abs(t - temp_c))]
-
-        legs = []
-        for mid in mids:
-            t = mid.temp_c
-            legs += [Read(f"gain_bit{i}_{t:g}", t, trim.GAIN_MID ^ (1 << i), trim.OFFSET_MID,
-                          gain_leg_mhz(mid.f_mhz, i), nearest(t)) for i in range(trim.GAIN_BITS)]
-            legs += [Read(f"offset_bit{i}_{t:g}", t, trim.GAIN_MID, trim.OFFSET_MID ^ (1 << i),
-                          offset_leg_mhz(mid.f_mhz, i), nearest(t)) for i in range(trim.OFFSET_BITS)]
-        legs = run_all(legs, work)
-
-        readings = []
-        for mid in mids:
-            own = [r for r in legs if r.temp_c == mid.temp_c]
-            readings.append(trim.Reading(mid.temp_c, mid.count, [r.count for r in own[:trim.GAIN_BITS]],
-                                         [r.count for r in own[trim.GAIN_BITS:]], trim.WINDOW_FINE_US))
-        part = trim.Part(readings, trim.WINDOW_FINE_US)
-        first_gain, first_offset, _ = trim.fit(part)
-
-        hot = trim.TRIM_TEMPERATURES[1]
-        expected = part.predicted_mhz(hot, first_gain, first_offset)
-        correction = run_all([Read(f"correction_{hot:g}", hot, first_gain, first_offset, expected, nearest(hot))],
-                             work)[0]
-        part.correct(first_gain, first_offset, correction.count)
-        gain_code, offset_code, _ = trim.fit(part)
-        predicted = trim.predicted_error(part, gain_code, offset_code)
-
-        checks = run_all([Read(f"check_{t:g}", t, gain_code, offset_code, trim.nominal_mhz(t), nearest(t))
-                          for t in CHECK_TEMPERATURES], work)
+        part = Trimmed(work)
     except (BenchError, trim.TrimError) as error:
         sys.exit(f"trim bench: {error}")
 
-    for mid in mids:
-        print(f"mid codes at {mid.temp_c:g} C: count {mid.count}")
-    print(f"first codes {first_gain} and {first_offset}, count {correction.count} "
-          f"at {hot:g} C against {expected * trim.WINDOW_FINE_US:.1f} predicted")
-    errors = []
-    for check in checks:
-        reading = trim.reading_c(check.count / trim.WINDOW_FINE_US)
-        errors.append(reading - check.temp_c)
-        print(f"check at {check.temp_c:g} C: count {check.count}, reads {reading:.3f} C")
-    print(f"dead_time_ns = {part.dead_time * 1e3:.2f}")
-    print(f"gain_code = {gain_code}")
-    print(f"offset_code = {offset_code}")
-    print(f"predicted_error_degc = {predicted:.3f}")
-    print(f"error_max_degc = {abs(trim.worst(errors)):.3f}")
+    part.report()
+    print(f"dead_time_ns = {part.part.dead_time * 1e3:.2f}")
+    print(f"gain_code = {part.gain_code}")
+    print(f"offset_code = {part.offset_code}")
+    print(f"predicted_error_degc = {part.predicted:.3f}")
+    print(f"error_max_degc = {abs(trim.worst(part.errors)):.3f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"CPU time of the {len(mids) + len(legs) + 1 + len(checks)} reads: {usage.ru_utime + usage.ru_stime:.0f} s")
+    print(f"CPU time of the {part.reads()} reads: {usage.ru_utime + usage.ru_stime:.0f} s")
 
 
 if __name__ == "__main__":

@@ -52,6 +52,62 @@ def test_bad_sweep_fails(name):
         plots.read_bend(CASES / name)
 
 
+# wake-up samples
+
+def test_wakeup_settles_where_it_last_enters_the_band():
+    points = plots.read_wakeup(CASES / "plots_wakeup.txt")
+    assert len(points) == 10
+    assert points[0] == (-1.0, 0.0)
+    assert plots.settle_time(points) == pytest.approx(5 + 2 / 3)
+
+
+@pytest.mark.parametrize("points, expected", [
+    ([(0, 0.0), (1, 0.98), (2, 1.0)], 1.5),
+    ([(0, 0.0), (1, 1.03), (2, 1.0)], 1 + 2 / 3),
+])
+def test_settle_from_either_side(points, expected):
+    assert plots.settle_time(points) == pytest.approx(expected)
+
+
+def test_wakeup_inside_the_band_from_the_start_fails():
+    with pytest.raises(plots.PlotError, match="enable edge"):
+        plots.settle_time([(0, 1.0), (1, 1.0)])
+
+
+def test_unsettled_wakeup_fails():
+    with pytest.raises(plots.PlotError, match="plots_wakeup_unsettled.txt: .* at the last sample"):
+        plots.read_wakeup(CASES / "plots_wakeup_unsettled.txt")
+
+
+@pytest.mark.parametrize("name", ["plots_wakeup_garbled.txt", "plots_wakeup_headless.txt", "empty.txt",
+                                  "missing.txt"])
+def test_bad_wakeup_samples_fail(name):
+    with pytest.raises(plots.PlotError):
+        plots.read_wakeup(CASES / name)
+
+
+# model error after trim
+
+def test_model_error_is_reading_less_temperature():
+    points = plots.read_model(CASES / "plots_model.log")
+    assert [t for t, _ in points] == [-40 + 5 * step for step in range(34)]
+    assert points[0][1] == pytest.approx(-0.8)
+    assert points[13][1] == pytest.approx(-0.15)
+    assert points[-1][1] == pytest.approx(0.85)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("plots_model_garbled.log", "cannot read"),
+    ("plots_model_short.log", "33 model reads"),
+    ("plots_model_gap.log", "5 C steps"),
+    ("empty.txt", "0 model reads"),
+    ("missing.log", "missing.log"),
+])
+def test_bad_model_log_fails(name, message):
+    with pytest.raises(plots.PlotError, match=message):
+        plots.read_model(CASES / name)
+
+
 # electrical table
 
 @pytest.mark.parametrize("row, first, second, expected", [
@@ -114,4 +170,47 @@ def test_command_fails_on_an_incomplete_run(tmp_path):
     with pytest.raises(SystemExit) as stop:
         plots.main()
     assert "plots:" in str(stop.value.code)
+    assert not (tmp_path / "out").exists()
+
+
+def make_run(folder, model_logs=None):
+    spec = folder / "spec"
+    files = {"values.csv": "plots_values.csv", "wakeup/ss_cold/wakeup.txt": "plots_wakeup.txt"}
+    for corner in plots.CORNERS:
+        files[f"resolution/{corner}/command.log"] = "plots_resolution.log"
+        files[f"sweep/{corner}/sweep.txt"] = "plots_sweep.dat"
+        files[f"model/{corner}/command.log"] = (model_logs or {}).get(corner, "plots_model.log")
+    for name, case in files.items():
+        (spec / name).parent.mkdir(parents=True, exist_ok=True)
+        (spec / name).write_bytes((CASES / case).read_bytes())
+
+
+def command(monkeypatch, folder):
+    monkeypatch.setattr(sys, "argv", ["plots.py", str(folder), "--run-name", "a test run", "--out", str(folder / "out"),
+                                      "--config", str(CASES / "plots_config.toml"),
+                                      "--pending", str(CASES / "plots_pending")])
+    plots.main()
+
+
+def test_command_writes_every_plot(tmp_path, monkeypatch):
+    make_run(tmp_path)
+    command(monkeypatch, tmp_path)
+    written = sorted(path.name for path in (tmp_path / "out").iterdir())
+    assert written == ["count.png", "electrical.rst", "model_error.png", "nonlinearity.png", "wakeup.png"]
+
+
+def test_command_stops_on_one_bad_model_log(tmp_path, monkeypatch):
+    make_run(tmp_path, {"ff_hot": "plots_model_short.log"})
+    with pytest.raises(SystemExit) as stop:
+        command(monkeypatch, tmp_path)
+    assert "model/ff_hot/command.log" in str(stop.value.code)
+    assert not (tmp_path / "out").exists()
+
+
+def test_command_stops_on_an_unsettled_wakeup(tmp_path, monkeypatch):
+    make_run(tmp_path)
+    (tmp_path / "spec/wakeup/ss_cold/wakeup.txt").write_bytes((CASES / "plots_wakeup_unsettled.txt").read_bytes())
+    with pytest.raises(SystemExit) as stop:
+        command(monkeypatch, tmp_path)
+    assert "wakeup/ss_cold/wakeup.txt" in str(stop.value.code)
     assert not (tmp_path / "out").exists()

@@ -162,6 +162,18 @@ def test_unchanged_leg_is_refused():
                      WINDOW)
 
 
+def test_offset_word_in_reversed_bit_order_is_refused():
+    # bit i drives the leg of bit 5 - i, so every leg read steps half the one below
+    reversed_legs = {i: 2.0 ** (trim.OFFSET_BITS - 1 - 2 * i) - 1 for i in range(trim.OFFSET_BITS)}
+    with pytest.raises(trim.TrimError, match="offset word is not binary-weighted"):
+        ModelPart(gain_need=1.1, offset_leg_error=reversed_legs).part()
+
+
+def test_gain_leg_at_half_weight_is_refused():
+    with pytest.raises(trim.TrimError, match="gain word is not binary-weighted"):
+        ModelPart(gain_leg_error={3: -0.5}).part()
+
+
 def test_worst_picked_in_both_orders():
     assert trim.worst([0.3, -0.9]) == -0.9
     assert trim.worst([-0.9, 0.3]) == -0.9

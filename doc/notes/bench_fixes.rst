@@ -98,3 +98,13 @@ Pair offset under extraction
    The extracted core numbers its devices X0, X1 and so on, so an alter of D2 by name found nothing. The
    pair-offset bench is now ``scripts/pair_offset_bench.py``, which finds every D2 unit by its nets in the
    netlist that it simulates and stops when it finds fewer than the leaf holds.
+
+Start-up copies in separate decks
+   The start-up bench held both ramped copies of the front end in one deck and ran the two ramps one after
+   the other, with the idle copy's supply at 0 V. In a ``signoff sim`` at ff_hot the two runs took 293 and
+   415 s, and matrix loading took three quarters of that, half of it for the idle copy. Selecting the copy
+   with ``.if`` on a parameter stopped ngspice with undefined parameters of the kit's models, so the bench is
+   now ``scripts/startup_bench.py``, which writes one deck a ramp, each with its own copy, and runs the two
+   side by side. Both ramps at ff_hot then finished in about 3.5 minutes of wall time. I_PTAT 20 us after the
+   1 us ramp read 736.87 nA against 738.09 nA (0.17 %, within a tenth of the row's 1 % margin), and the 1 ms
+   ramp read 738.85 nA as before. With startup_open applied, both rows failed at tt (16.2 and 3 nA).

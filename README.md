@@ -185,6 +185,14 @@ oscillator periods in its last 128 cycles, or more than 64 cycles pass without a
 reads 16383, which reads hot. A core that stops in the window's last 64 cycles is not seen, and its count is
 short by up to 10 at 1.5 MHz.
 
+`model/thermo_model.sv` is a real-number model of the front end: the oscillator's period is
+C·V_TH / I_OSC + t_d, with I_OSC from polynomials fitted to sweeps of the part and trim legs read at both trim
+temperatures. It runs with the controller in Icarus. The model bench (`scripts/model_bench.py`) fits it to the
+transistors at each corner, trims it with `scripts/trim.py` from its own counts and reads it over -40 to 125 C in
+5 C steps, and then trims the transistors in the same run and compares the two at -40, 27 and 125 C
+(`doc/notes/model.rst`). The controller's testbench runs around the model's oscillator with parameters fitted
+at tt (`benches/logic/thermo_model_tt.params`, written by the model bench).
+
 The datasheet is `doc/datasheet.rst`. `python3 scripts/plots.py RUN_FOLDER --run-name "..."` makes its plots and
 electrical table in `doc/datasheet/` from a sign-off run folder of `signoff/fosse_thermo.toml`. The trim
 procedure is in `doc/trim.rst` and `scripts/trim.py`. The design review and the runs that cover its
