@@ -223,9 +223,9 @@ revised plan was reviewed again. Findings R come from the circuit, findings P fr
      - Trim codes read with a misordered word go unnoticed, because a trim from measured legs takes any leg
        order in its stride.
      - moderate
-     - ``scripts/trim.py`` refuses a word whose legs, as read, do not each step 1.4 to 2.8 times the one below.
+     - ``scripts/trim.py`` refuses a word in which a leg, as read, steps no more than the leg two bits below.
      - The planted fault trim_bits_reversed, caught by ``model_error``. ``tests/test_trim.py`` cases with a
-       reversed offset word and a gain leg at half weight.
+       reversed offset word and a gain leg at a quarter of its weight.
    * - P7
      - The window's length is set by one compare, and a window one cycle short reads 0.024 % low in the fast
        range, less than a count at the cold end.

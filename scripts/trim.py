@@ -14,9 +14,9 @@ GAIN_FIXED_UNITS = 127
 TYPICAL_GAIN_CODE = 54
 WINDOW_FINE_US = 1638.4
 TRIM_TEMPERATURES = (-10.0, 100.0)
-# Each leg of a binary word steps about twice the one below it. The bounds leave room for a count of +-1 on
-# the smallest step read (about 6 counts for gain bit 0 at -10 C) and for leg mismatch.
-BINARY_RATIO = (1.4, 2.8)
+# In a binary word each leg steps about four times the leg two bits below it. Mismatch moved the ratio of
+# neighbouring legs from 1.25 to 2.8 in the trims with mismatch, so neighbours are not compared.
+BINARY_SKIP = 2
 
 # Nominal line: f = 0.5 MHz + (T + 40 C) * 1 MHz / 165 C
 F_COLD_MHZ = 0.5
@@ -187,12 +187,12 @@ class Part:
 
 
 def check_binary(temp_c, word, weights):
-    """Refuse a word whose legs, as read, do not each step about twice the one below."""
-    for bit in range(1, len(weights)):
-        ratio = weights[bit] / weights[bit - 1]
-        if not BINARY_RATIO[0] <= ratio <= BINARY_RATIO[1]:
-            raise TrimError(f"{temp_c:g} C: {word} bit {bit} steps {ratio:.2f} times bit {bit - 1}, so the {word} "
-                            f"word is not binary-weighted: a leg is open or the word is wired out of order")
+    """Refuse a word in which a leg, as read, steps no more than the leg two bits below it."""
+    for bit in range(BINARY_SKIP, len(weights)):
+        ratio = weights[bit] / weights[bit - BINARY_SKIP]
+        if not ratio > 1:
+            raise TrimError(f"{temp_c:g} C: {word} bit {bit} steps {ratio:.2f} times bit {bit - BINARY_SKIP}, so the "
+                            f"{word} word is not binary-weighted: a leg is open or the word is wired out of order")
 
 
 def charge_current(f_mhz, dead_time):

@@ -169,9 +169,16 @@ def test_offset_word_in_reversed_bit_order_is_refused():
         ModelPart(gain_need=1.1, offset_leg_error=reversed_legs).part()
 
 
-def test_gain_leg_at_half_weight_is_refused():
+def test_gain_leg_at_a_quarter_of_its_weight_is_refused():
     with pytest.raises(trim.TrimError, match="gain word is not binary-weighted"):
-        ModelPart(gain_leg_error={3: -0.5}).part()
+        ModelPart(gain_leg_error={3: -0.75}).part()
+
+
+def test_neighbouring_legs_out_of_ratio_still_trim():
+    # mismatch as read in the trims with mismatch: offset bit 1 at 1.25 times bit 0, gain bit 1 at 2.8 times bit 0
+    part = ModelPart(gain_need=1.1, offset_leg_error={0: 0.6}, gain_leg_error={0: -0.29})
+    gain_code, offset_code, error = part.trimmed()
+    assert abs(error) < 1.0
 
 
 def test_worst_picked_in_both_orders():

@@ -63,11 +63,18 @@ correction count as on a part, and reads it over -40 to 125 C in 5 C steps in th
 (``model.agree_max_degc``). It also prints the model's counts at the transistors' codes. Its log names the view
 of the transistors on every transistor line.
 
-``trim.py`` refuses a word whose legs, as read, do not each step about twice the one below (1.4 to 2.8 times).
-That screens a part with an open leg or a word wired out of order, which a trim from measured legs would
-otherwise take in its stride. The planted fault trim_bits_reversed wires the model's offset word in reversed bit
-order, and the model bench then stops with that message, so model_error fails. A copy with the patch failed
-that way in a ``signoff sim`` of the model bench at tt.
+``trim.py`` refuses a word in which a leg, as read, steps no more than the leg two bits below it, which in a
+binary word is a quarter of its step. That screens a part with an open leg or a word wired out of order, which
+a trim from measured legs would otherwise take in its stride. The planted fault trim_bits_reversed wires the
+model's offset word in reversed bit order, and the model bench then stops with that message, so model_error
+fails. A copy with the patch failed that way in a ``signoff sim`` of the model bench at ss_cold.
+
+The first screen compared each leg with its neighbour and wanted 1.4 to 2.8 times its step. In the
+clean-clone run of d88099d it refused three of the five trims with mismatch at tt, where the neighbours' ratio
+came out 1.25 and 1.33 (offset bits 1 and 0) and 2.80 (gain bits 1 and 0) at -10 C, so trim_error_mismatch
+had no figure for those seeds. Bit 0 steps the count by only 7 to 9 at -10 C at tt, so its mismatch and a
+count of rounding move that ratio far. A leg is four times the leg two bits below it, and no mismatch seen
+here comes near that.
 
 Agreement at ff_hot
 -------------------
