@@ -315,7 +315,12 @@ def main():
         fit.write(params)
 
         model = Model(work, params)
-        gain_code, offset_code, _ = trim_model(model)
+        # A part that the trim refuses keeps the mid codes, and is read there.
+        try:
+            gain_code, offset_code, _ = trim_model(model)
+            refused = None
+        except trim.TrimError as error:
+            gain_code, offset_code, refused = trim.GAIN_MID, trim.OFFSET_MID, error
         counts = model.counts([(t, gain_code, offset_code) for t in MODEL_TEMPERATURES])
         readings = [trim.reading_c(c / trim.WINDOW_FINE_US) for c in counts]
         errors = [r - t for r, t in zip(readings, MODEL_TEMPERATURES)]
@@ -334,7 +339,10 @@ def main():
     print(f"transistors ({view}): I_OSC at half its final value {wakeup.start_us:.2f} us after en_a, within 1 % "
           f"at {wakeup.settle_us:.2f} us; trimmed to codes {trimmed.gain_code} and {trimmed.offset_code}")
     trimmed.report()
-    print(f"model: trimmed to codes {gain_code} and {offset_code}")
+    if refused is None:
+        print(f"model: trimmed to codes {gain_code} and {offset_code}")
+    else:
+        print(f"model: the trim refused the model ({refused}), so it is read at the mid codes")
     for t, count, reading in zip(MODEL_TEMPERATURES, counts, readings):
         print(f"model at {t:g} C: count {count}, reads {reading:.3f} C")
     for check, count, difference in zip(trimmed.checks, agree_counts, agreement):

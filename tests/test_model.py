@@ -79,3 +79,16 @@ def test_a_parameter_missing_stops_the_model(tmp_path):
     params.write_text("".join(params.read_text().splitlines(keepends=True)[:-1]))
     with pytest.raises(model_bench.BenchError):
         model_bench.Model(tmp_path, params).counts([(27.0, 64, 32)])
+
+
+def test_offset_legs_in_reversed_order_are_refused(tmp_path):
+    params = tmp_path / "reversed.params"
+    write_params(params)
+    text = params.read_text()
+    for i in range(trim.OFFSET_BITS):
+        for side in ("cold", "hot"):
+            text = text.replace(f"offset_share_{side}{i} {OFFSET_Q[i] / OFFSET_WORD:.12e}",
+                                f"offset_share_{side}{i} {OFFSET_Q[trim.OFFSET_BITS - 1 - i] / OFFSET_WORD:.12e}")
+    params.write_text(text)
+    with pytest.raises(trim.TrimError, match="offset word is not binary-weighted"):
+        model_bench.trim_model(model_bench.Model(tmp_path, params))
