@@ -65,9 +65,10 @@ of the transistors on every transistor line.
 
 ``trim.py`` refuses a word in which a leg, as read, steps no more than the leg two bits below it, which in a
 binary word is a quarter of its step. That screens a part with an open leg or a word wired out of order, which
-a trim from measured legs would otherwise take in its stride. The planted fault trim_bits_reversed wires the
-model's offset word in reversed bit order, and the model bench then stops with that message, so model_error
-fails. A copy with the patch failed that way in a ``signoff sim`` of the model bench at ss_cold.
+a trim from measured legs would otherwise take in its stride. A part that the trim refuses keeps the mid
+codes, and the model bench reads the model there. The planted fault trim_bits_reversed wires the model's offset
+word in reversed bit order. In a ``signoff sim`` of a patched copy at tt the trim refused the model and
+model_error read 53.6 C.
 
 The first screen compared each leg with its neighbour and wanted 1.4 to 2.8 times its step. In the
 clean-clone run of d88099d it refused three of the five trims with mismatch at tt, where the neighbours' ratio
