@@ -110,7 +110,7 @@ the spread of the kit's resistor and MIM capacitor, which the trim removes.
 .. figure:: datasheet/count.png
 
    Fast-range count against temperature at mid trim codes, from the resolution bench in the signoff run
-   of commit 55dfd61 in a clean clone (front end on the schematic, core with the wire loads of its layout).
+   of commit 98d0fa2 in a clean clone (front end on the schematic, core with the wire loads of its layout).
 
 Trim
 ----
@@ -180,7 +180,7 @@ The trimmed part then read:
 
 For example, at 27 C the count of 1490 in 1638.4 us is 0.9094 MHz, and -40 C + 165 C · 0.4094 gives
 27.56 C. The worst error is 0.56 C, at 27 C. These figures come from the trim bench at tt in the signoff run
-of commit 55dfd61 in a clean clone, and the earlier clean-clone run of 6268206 gave the same codes, dead time
+of commit 98d0fa2 in a clean clone, and the earlier clean-clone run of 6268206 gave the same codes, dead time
 and error.
 
 Power-down and wake-up
@@ -210,8 +210,8 @@ in on the ±1 % band, and the dashed line marks where I_OSC enters it for the la
 
 .. figure:: datasheet/wakeup.png
 
-   I_OSC over its final value after en_a rises at ss_cold, from the wake-up bench in the sign-off run named
-   at the foot of the plot.
+   I_OSC over its final value after en_a rises at ss_cold, from the wake-up bench in the signoff run of
+   commit 98d0fa2 in a clean clone.
 
 Electrical characteristics
 --------------------------
@@ -243,8 +243,8 @@ Every figure in the table comes from a transistor bench at the corners of the sp
      - low
 
 The whole-circuit configuration simulates every leaf as its schematic, and the core's schematic carries the
-wire loads of its layout lumped to vss, because the core's extraction made the whole-circuit decks too slow
-for CI. The core's own configuration simulates its extraction. In the signoff run of commit 55dfd61 in a clean
+wire loads of its layout lumped to vss, because the core's extraction would take the CI past its 60-minute
+budget. The core's own configuration simulates its extraction. In the signoff run of commit 98d0fa2 in a clean
 clone it passed DRC, LVS (191 devices and 6 ports) and the start-up row core_start at every corner, with an
 area of 86,365 um². A row marked as an open item is listed in ``signoff/pending`` and is not signed off.
 Stretch rows are printed and gate nothing.
@@ -258,7 +258,7 @@ at ff_hot.
 
 .. figure:: datasheet/nonlinearity.png
 
-   Local slope of I_OSC against its average slope, from the sweep bench in the signoff run of commit 55dfd61
+   Local slope of I_OSC against its average slope, from the sweep bench in the signoff run of commit 98d0fa2
    in a clean clone (output held at 0.25 V, mid trim codes).
 
 The model rows come from the real-number model (``model/thermo_model.sv``), which the model bench fits to
@@ -268,8 +268,8 @@ true temperature, with the limit of the model_error row drawn on both sides.
 
 .. figure:: datasheet/model_error.png
 
-   Error of the real-number model after the two-point trim, from the model bench in the sign-off run named
-   at the foot of the plot.
+   Error of the real-number model after the two-point trim, from the model bench in the signoff run of commit
+   98d0fa2 in a clean clone.
 
 Noise
 -----
@@ -313,7 +313,7 @@ The count is the charge that I_OSC delivers in the window divided by C·V_TH, so
 weighted by sin²(πfW)/(πf)², integrated from 1 Hz, and it adds up over the whole window. The threshold noise
 and the kT/C left by the reset do not carry from one period to the next, because the reset empties the
 capacitor, so they add as the root of the number of periods and are small. Near 27 C the fast range has
-about 0.37 C a count at tt (the resolution bench's reads at 25 and 30 C in the signoff run of commit 55dfd61),
+about 0.37 C a count at tt (the resolution bench's reads at 25 and 30 C in the signoff run of commit 98d0fa2),
 so 0.39 counts rms is about 0.14 C rms, well inside the resolution. A count also differs from the ideal by the
 quantisation of the window, up to one count.
 
@@ -325,11 +325,3 @@ Layout of the core
    thermo_core as drawn by the core's layout script. The D1/D2 pair and its sink are interleaved about a
    common centroid, the mirrors and the peaking pair are common-centroid arrays with dummies, and R_b and R_p
    are equal res_high_po segments interleaved in one block.
-
-Not in a sign-off run yet
--------------------------
-
-No sign-off run has included the model bench or the wake-up bench's samples yet. Until one does, the model
-rows (error after trim over -40 to 125 C in the fine range, and the model's agreement with the transistors)
-have no figure, and the wake-up and model error plots above are not made. The trim row on transistors at
--40, 27 and 125 C is in the table.

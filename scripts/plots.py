@@ -145,7 +145,8 @@ def read_model(path):
 
     points = []
     for number, line in enumerate(lines, 1):
-        if not line.startswith("model at "):
+        # the model's reads, not its reads at the transistors' codes
+        if not line.startswith("model at ") or line.startswith("model at the "):
             continue
         match = MODEL_READ.match(line)
         if match is None:

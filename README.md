@@ -24,7 +24,7 @@ subtractor straightens it and applies the trim, and a relaxation oscillator turn
 
 ## Results
 
-The figures below come from a clean-clone run of `.ci/run` on 55dfd61 (8 cores, empty HOME), read from its
+The figures below come from a clean-clone run of `.ci/run` on 98d0fa2 (8 cores, empty HOME), read from its
 run folder. The whole-circuit configuration simulates the core's schematic with the wire loads of its layout
 lumped to vss ("loaded" below), and the core's own configuration simulates its extraction. Nothing is signed
 off while rows stand in `signoff/pending`. The datasheet (`doc/datasheet.rst`) has the same figures in its
@@ -42,10 +42,14 @@ extraction at every corner. The enable and start times below are from `signoff s
 | I_PTAT | 506 nA | 362 nA | 741 nA |
 | area | 86,365 um² | | |
 
-The whole circuit, loaded core, from the same run:
+`signoff run signoff/fosse_thermo.toml` ended SIGNOFF OPEN: 24 of 27 spec items met, and the three planted
+faults caught. The whole circuit, loaded core, from the same run:
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
+| model_error (real-number model, -40 to 125 C every 5 C) | 2.5 C | 0.78 C | 0.93 C | 0.75 C |
+| model_error_stretch (printed) | 1.5 C | 0.78 C | 0.93 C | 0.75 C |
+| model_agreement (model against transistors, -40, 27 and 125 C) | 0.5 C | 0.20 C | 0.30 C | **0.81 C** |
 | trim_error | 2.5 C | 0.56 C | 1.13 C | 1.55 C |
 | trim_error_stretch (printed) | 1.5 C | 0.56 C | 1.13 C | **1.55 C** |
 | trim_error_mismatch (own, 5 seeds) | 2.5 C | worst 1.03 C (0.62, 0.69, 0.42, 0.73, 1.03) | | |
@@ -68,38 +72,43 @@ The whole circuit, loaded core, from the same run:
 | charged_enable_edges (own) | 5 edges | 10 | 9 | 11 |
 | pair_offset_shift (own) | 5 % | 0.94 % | 4.55 % | 2.61 % |
 | pair_offset_settle (own) | 20 us | 10.8 us | **37.4 us** | **22.5 us** |
-| logic_bench, logic_reset (56 checks; reset) | 0 | 0, 0 | | |
+| logic_bench, logic_reset (180 checks around the model; reset) | 0 | 0, 0 | | |
 | flow_violations, setup and hold slack (slow and fast corners) | 0, ≥ 0 ns, ≥ 0 ns | 0, 76.7 ns, 0.135 ns | | |
 
-The rows in bold are missed and stand in `signoff/pending` with the rows not built yet (the real-number
-model and its planted fault trim_bits_reversed). The planted faults startup_open (start-up rows) and
-window_off_by_one (logic bench) were caught. The wake-up and the pair-offset settling wait for the core's re-size in
-the plan's wake-up section. Earlier figures on the extracted core, from `signoff sim` runs with an earlier
-gain word: trim_error 0.56 C at tt, δ 0.99 % at ff_hot, pair-offset shift 0.95 % and settling 14.0 us at tt.
+The rows in bold are missed and stand in `signoff/pending`. The planted faults startup_open (start-up rows),
+window_off_by_one (logic bench) and trim_bits_reversed (model_error, 53.6 C at tt with the patch in a
+`signoff sim`) were caught. The wake-up and the pair-offset settling wait for the core's re-size in the plan's
+wake-up section. The model misses its agreement at ff_hot because the gain word does not add up leg by leg at
+the code that part trims to (`doc/notes/model.rst`). Earlier figures on the extracted core, from `signoff sim`
+runs with an earlier gain word: trim_error 0.56 C at tt, δ 0.99 % at ff_hot, pair-offset shift 0.95 % and
+settling 14.0 us at tt.
 
 The crossings of the corner ranges are in `doc/notes/crossings.rst`, where every block met its row.
 
 ### CI time
 
 The budgets are 60 minutes of wall time on 8 cores and 150 CPU-minutes for `make test`. A clean-clone run of
-`.ci/run` on 55dfd61 (8 cores, empty HOME) took 5985 s of wall time for `make test` and 562 CPU-minutes
-(user and system time of the whole run), so both budgets are missed, and cpu_budget stands in
-`signoff/pending`. Until its 59th minute it shared the machine with the last ngspice run of an earlier
-clean-clone run and, for about ten minutes, with two short ngspice runs of the noise deck. Its CPU a bench,
-read from /proc while it ran (CPU-minutes, all corners and samples together):
+`.ci/run` on 98d0fa2 (8 cores, empty HOME) took 3111 s of wall
+time for `make test`, within the 60 minutes, and 342 CPU-minutes, over the 150, so cpu_budget stands in
+`signoff/pending`. The CPU is the user and system time of every process of the run, read from /proc every 5 s,
+so processes shorter than that are left out. For its first 41 minutes it shared the machine with a
+`signoff sim` of the model bench on a patched copy (two ngspice runs at a time, nice 10). The sign-off of `signoff/fosse_thermo.toml` spent 2620 s on its
+rows and 472 s on its three faults, which signoff runs after the rows. CPU a bench (CPU-minutes, all corners
+and samples together):
 
 | Bench | CPU-min | Bench | CPU-min |
 |---|---|---|---|
-| conversion (3 corners) | 71 (ss_cold 10, tt 17, ff_hot 43) | resolution (9 runs) | 149 |
-| trim (3 corners and 5 seeds at tt) | 130 | conversion_fine (tt) | 67 |
-| active | 38 | startup (ff_hot 28) | 33 |
-| faults (startup_open, window_off_by_one) | 24 | supply | 18 |
-| sweep, mismatch, pair offset | 4 to 5 each | core_start (thermo_core) | 3 |
+| resolution (9 runs) | 76 | trim (3 corners and 5 seeds at tt) | 69 |
+| model (3 corners) | 45 | conversion (ss_cold 5, tt 9, ff_hot 19) | 33 |
+| fault trim_bits_reversed | 29 | conversion_fine (tt) | 27 |
+| active | 27 | supply | 14 |
+| startup, and the fault startup_open | 5 and 5 | flow | 3 |
 
-The rest (wake-up, stability, powerdown, charged enable, logic) took a minute or less each, and the flow,
-whose OpenROAD and KLayout processes the /proc reader did not list, about 6 alone. The sign-off of
-`signoff/fosse_thermo.toml` spent 4655 s on its rows and 1317 s on its two faults, which signoff runs
-after the rows.
+The rest (sweep, mismatch, pair offset, core_start, wake-up, stability, powerdown, charged enable, logic) took
+3 CPU-minutes or less each. An earlier clean-clone run, of 55dfd61, took 5985 s and 562 CPU-minutes, and
+shared the machine for its first 59 minutes with an ngspice run of another clean-clone run. Since then the
+start-up bench runs each ramp in a deck of its own, so the idle copy of the front end no longer costs half of
+each matrix load (`doc/notes/bench_fixes.rst`).
 
 What brought the run down from the earlier ones (`doc/notes/conversion_runtime.rst`,
 `doc/notes/bench_fixes.rst`):
@@ -111,16 +120,14 @@ What brought the run down from the earlier ones (`doc/notes/conversion_runtime.r
   ff_hot, where an earlier clean-clone run had used 43, 56 and 72, and the fine conversion (59 alone) is back
   in CI.
 - The start-up bench's 1 ms ramp runs with a 10 uV node tolerance and a 1 us step limit. At ff_hot it had
-  crawled below 0.2 V of supply. The bench is back in CI with the fault startup_open.
-- The trim and resolution runs, seventeen chains of short reads, run at nice 10. A clean-clone run of 4eff26f
-  without that gave every run an equal share, so the fine conversion got about a quarter of a core for an
-  hour and the rows took 6185 s, and with the start-up fault's 1 ms ramp still at 100 ns steps (1442 s) its
-  `make test` took 7641 s, past CI's 120 minutes.
+  crawled below 0.2 V of supply. Each ramp runs in a deck of its own, side by side.
+- The trim, resolution and model runs, chains of short reads, run at nice 10, so that the single long runs are
+  not starved by them.
 
 The longest single run is the fine conversion, 1690 us of whole-circuit transistor simulation, and the front
-end costs 1.2 ms a Newton iteration (388 devices, 1974 equations). The trim and resolution benches, about 290
-CPU-minutes together, are chains of such front-end reads at every temperature, code and seed that their rows
-name.
+end costs 1.2 ms a Newton iteration (388 devices, 1974 equations). The trim, resolution and model benches, about
+190 CPU-minutes together, are chains of such front-end reads at every temperature, code and seed that their
+rows name.
 
 ## Building and testing
 
@@ -157,8 +164,8 @@ centroid, the mirrors and the peaking pair are common-centroid arrays with dummi
 20 equal res_high_po segments interleaved in one block. `signoff/thermo_core.toml` holds its DRC, LVS, the
 planted fault mirror_unit_open and the start-up row core_start on the extraction. The whole-circuit
 configuration runs the core's schematic with the wire loads of this layout lumped to vss
-(`spice/thermo_core_wire_loads.spice`, written by `scripts/wire_loads.py`), because the extraction made the
-whole-circuit decks too slow for CI (`signoff/pending`).
+(`spice/thermo_core_wire_loads.spice`, written by `scripts/wire_loads.py`), because the extraction would take
+the CI past its 60-minute budget (`signoff/pending`).
 
 The core's output iptat is 2.5 times I_REF, from five units of the I_REF mirror, and not a copy of the
 translinear cell's output. At the loop's operating point both are ηkT/qR_b times a fixed factor, so they follow
