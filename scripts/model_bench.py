@@ -14,7 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).parent))
 import trim  # noqa: E402
 import trim_bench  # noqa: E402
-from trim_bench import BenchError, Read, run_all  # noqa: E402
+from trim_bench import BenchError, run_all  # noqa: E402
 
 ROOT = trim_bench.ROOT
 T_REF = 27.0
