@@ -243,8 +243,8 @@ Every figure in the table comes from a transistor bench at the corners of the sp
      - low
 
 The whole-circuit configuration simulates every leaf as its schematic, and the core's schematic carries the
-wire loads of its layout lumped to vss, because the core's extraction would take the CI past its 60-minute
-budget. The core's own configuration simulates its extraction. In the signoff run of commit 98d0fa2 in a clean
+wire loads of its layout lumped to vss. With the extraction in its place, startup_1us at tt, the untrimmed
+spread and one seed of the trim with mismatch failed, so those rows are not met on the drawn core yet. The core's own configuration simulates its extraction. In the signoff run of commit 98d0fa2 in a clean
 clone it passed DRC, LVS (191 devices and 6 ports) and the start-up row core_start at every corner, with an
 area of 86,365 um². A row marked as an open item is listed in ``signoff/pending`` and is not signed off.
 Stretch rows are printed and gate nothing.

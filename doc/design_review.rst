@@ -197,16 +197,18 @@ revised plan was reviewed again. Findings R come from the circuit, findings P fr
        it finds fewer than the leaf holds, because the extraction numbers the devices and keeps no names.
        startup_open patches the layout script as well as the leaf.
      - ``tests/test_pair_offset.py``. ``signoff sim`` of the pair-offset bench on the extracted core at tt
-       (shift 0.95 %, settling 14.0 us). The whole-circuit configuration runs the core's schematic with the
-       wire loads of its layout, because the extraction would take the CI near its 120 minutes
-       (``signoff/pending``), so there the units are found by name.
+       (shift 0.95 %, settling 14.0 us), and in the clean-clone run of 9145fac with the extracted core in the
+       whole circuit (shift 0.98 %, settling 13.8 us at tt). The landed whole-circuit configuration runs the
+       core's schematic with the wire loads of its layout (``signoff/pending``), so there the units are found
+       by name.
    * - P3
      - KLU alone brings the CI to about 260 CPU-minutes, and the drawn core, the model and the flow add to a
        97-minute run.
      - serious
      - As R4. The whole-circuit benches simulate the core's schematic with the wire loads of its layout
        lumped to vss, and only the core's own configuration simulates its extraction.
-     - The recorded clean-clone CI run.
+     - The recorded clean-clone CI runs: 3111 s and 342 CPU-minutes on the loaded schematic (98d0fa2), 4335 s
+       and 521 CPU-minutes with the extracted core (9145fac, not landed).
    * - P4
      - The gain word spans 0.644 to 1.35 of its mid code, and a part three sigma low needs 1.40.
      - moderate

@@ -168,3 +168,43 @@ The crossings of ``doc/notes/crossings.rst`` also ran on the extracted core. The
 count every coupling capacitor as a load on both of its nets, so they load the schematic somewhat more than
 the extraction does. The wakeup bench at ss_cold gave 28.1 us with them and the present gain word, and
 22.4 us on the extraction with the earlier one.
+
+The whole circuit on the extraction
+-----------------------------------
+
+A clean-clone run of ``.ci/run`` was made with thermo_core's layout key in the whole-circuit configuration
+(commit 9145fac, which differs from 0d8b29a only in that key and its pending row, and did not land). It took
+4335 s and 521 CPU-minutes for ``make test``, against 3111 s and 342 CPU-minutes on the loaded schematic.
+The rows below moved or failed. Every other row stayed met, and the three planted faults were caught.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Loaded schematic (98d0fa2)
+     - Extracted core (9145fac)
+   * - startup_1us at tt
+     - 1
+     - 0 (I_PTAT 498.3 nA 20 us after the 1 us ramp, more than 1 % under its final value)
+   * - untrimmed_spread
+     - 1.42 %
+     - 2.29 % (limit 2 %)
+   * - trim_error_mismatch
+     - worst 1.03 C
+     - seed 4 refused, its offset needs code -4.8
+   * - trim_error at ss_cold, ff_hot
+     - 1.13 C, 1.55 C
+     - 0.76 C, 1.85 C
+   * - model_agreement at ss_cold, ff_hot
+     - 0.30 C, 0.81 C
+     - 0.91 C, 1.21 C
+   * - wakeup at ss_cold
+     - 28.1 us
+     - 26.3 us
+   * - active_current
+     - 17.2 uA
+     - 24.0 uA (limit 25 uA)
+
+The start-up, the spread and the mismatched trim are design work on the drawn core, and until they are met the
+whole-circuit configuration keeps the loaded schematic, with the extraction in ``signoff/pending``. Why the
+active current rose by 7 uA on the extraction was not looked into.

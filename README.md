@@ -81,7 +81,9 @@ window_off_by_one (logic bench) and trim_bits_reversed (model_error, 53.6 C at t
 wake-up section. The model misses its agreement at ff_hot because the gain word does not add up leg by leg at
 the code that part trims to (`doc/notes/model.rst`). Earlier figures on the extracted core, from `signoff sim`
 runs with an earlier gain word: trim_error 0.56 C at tt, δ 0.99 % at ff_hot, pair-offset shift 0.95 % and
-settling 14.0 us at tt.
+settling 14.0 us at tt. A clean-clone run of 9145fac, with the extracted core in the whole circuit, failed
+startup_1us at tt, untrimmed_spread (2.29 %) and one seed of trim_error_mismatch, which are not met on the
+drawn core yet (`doc/notes/thermo_core_layout.rst`).
 
 The crossings of the corner ranges are in `doc/notes/crossings.rst`, where every block met its row.
 
@@ -164,8 +166,9 @@ centroid, the mirrors and the peaking pair are common-centroid arrays with dummi
 20 equal res_high_po segments interleaved in one block. `signoff/thermo_core.toml` holds its DRC, LVS, the
 planted fault mirror_unit_open and the start-up row core_start on the extraction. The whole-circuit
 configuration runs the core's schematic with the wire loads of this layout lumped to vss
-(`spice/thermo_core_wire_loads.spice`, written by `scripts/wire_loads.py`), because the extraction would take
-the CI past its 60-minute budget (`signoff/pending`).
+(`spice/thermo_core_wire_loads.spice`, written by `scripts/wire_loads.py`). A clean-clone run with the
+extraction in its place took 4335 s, and startup_1us at tt, untrimmed_spread and one seed of the trim with
+mismatch failed there (`doc/notes/thermo_core_layout.rst`, `signoff/pending`).
 
 The core's output iptat is 2.5 times I_REF, from five units of the I_REF mirror, and not a copy of the
 translinear cell's output. At the loop's operating point both are ηkT/qR_b times a fixed factor, so they follow
