@@ -163,11 +163,6 @@ class Block:
         return self
 
 
-def quadratic_through(temps, values):
-    """Coefficients a0, a1, a2 in (T - T_REF) of the quadratic through three points."""
-    return list(np.polynomial.polynomial.polyfit(np.array(temps) - T_REF, values, 2))
-
-
 class Fit:
     """The model's parameters from the transistor runs of one corner."""
 
@@ -180,8 +175,8 @@ class Fit:
             cvth.append(slope)
             dead.append(low.period - slope / low.current)
         self.cvth_points, self.dead_points = cvth, dead
-        self.cvth_a = quadratic_through(BLOCK_TEMPERATURES, cvth)
-        self.td_a = quadratic_through(BLOCK_TEMPERATURES, dead)
+        self.cvth_a, _ = fit_shape(BLOCK_TEMPERATURES, cvth, 2)
+        self.td_a, _ = fit_shape(BLOCK_TEMPERATURES, dead, 2)
 
         # leg shares from the trim reads: each read's charge current from its period, and each leg as a share
         # of the legs that the sweeps switch (gain leg 6, offset legs 0 to 4)
