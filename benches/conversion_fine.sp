@@ -22,10 +22,11 @@ end
 let expected = window_us * 1e-6 * 8 / t_eight
 let done_us = (t_done - 20e-6) * 1e6
 let count_error = abs(count - expected)
-let reading_degc = -40 + 165 * (count / window_us - 0.5)
+* the nominal line read at the mid trim codes, so an untrimmed reading
+let untrimmed_degc = -40 + 165 * (count / window_us - 0.5)
 echo "done_us = $&done_us"
 echo "count = $&count"
 echo "count_error = $&count_error"
-echo "reading_degc = $&reading_degc"
+echo "untrimmed_degc = $&untrimmed_degc"
 .endc
 .end

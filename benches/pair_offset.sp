@@ -18,13 +18,33 @@ let settles = vector(3)
 let shifts = vector(3)
 let shifts[1] = 2.5e-3
 let shifts[2] = -2.5e-3
+let unit_count = 0
+foreach unit $d2_units
+  let unit_count = unit_count + 1
+end
+let base = vector(unit_count)
+
+* The kit's corners move every threshold through delvto, so the offset goes on top of each unit's own value,
+* which is read after the run without offset.
 let k = 0
 while k < 3
-  let v = shifts[k]
-  foreach unit $d2_units
-    alter $unit delvto = $&v
+  if k > 0
+    let j = 0
+    foreach unit $d2_units
+      let v = base[j] + shifts[k]
+      alter $unit delvto = $&v
+      let j = j + 1
+    end
   end
   tran 10n 70u
+  if k = 0
+    let j = 0
+    foreach unit $d2_units
+      let base[j] = @{$unit}[delvto]
+      let j = j + 1
+    end
+    echo "D2 delvto without offset (V): $&base"
+  end
   meas tran i_final avg i(Viptat) from=60u to=70u
   let error = abs(i(Viptat) / i_final - 1)
   meas tran t_settle when error=0.01 cross=last

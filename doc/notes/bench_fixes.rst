@@ -108,3 +108,14 @@ Start-up copies in separate decks
    side by side. Both ramps at ff_hot then finished in about 3.5 minutes of wall time. I_PTAT 20 us after the
    1 us ramp read 736.87 nA against 738.09 nA (0.17 %, within a tenth of the row's 1 % margin), and the 1 ms
    ramp read 738.85 nA as before. With startup_open applied, both rows failed at tt (16.2 and 3 nA).
+
+Pair offset on top of the corner's threshold shift
+   The kit's corners move every threshold through the device's delvto (nfet_01v8 by +17.0 mV at ss and
+   -17.0 mV at ff for the D2 units' size), and the pair-offset bench set the D2 units' delvto to 0 and to
+   ±2.5 mV outright. At ss_cold and ff_hot its three runs therefore held D2 about 17 mV away from D1, far past
+   the three-sigma offset that the rows ask for, and the run "without offset" was one of them. That is where
+   the 37.4 us (ss_cold) and 22.5 us (ff_hot) of pair_offset_settle came from. The bench now runs without an
+   alter first, reads each unit's delvto after that run and adds ±2.5 mV to it. ngspice reads
+   ``@$unit[delvto]`` in a foreach loop as something else (4 uV for every unit), so the deck writes
+   ``@{$unit}[delvto]``. In ``signoff sim`` of the pair_offset bench on eb5c240's circuit (core schematic with
+   its wire loads) the rows read 1.88 % and 18.4 us at ss_cold and 0.16 % and 15.6 us at ff_hot.
