@@ -18,13 +18,13 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists layout conversion test pytest signoff clean
+.PHONY: all netlists layout conversion test pytest signoff mismatch-budget clean
 .DELETE_ON_ERROR:
 .PRECIOUS: xschem/%.sch
 
 all: netlists layout conversion
 
-netlists: $(NETLISTS) build/thermo_core_loaded.spice build/offset_ref_open.spice build/thermo_ctrl.vvp build/thermo_ctrl_cells.spice
+netlists: $(NETLISTS) build/offset_ref_open.spice build/thermo_ctrl.vvp build/thermo_ctrl_cells.spice
 
 xschem/%.sch: spice/leaf/%.spice xschem/typeout.py
 	$(PYTHON) xschem/typeout.py $< -o $@
@@ -33,11 +33,6 @@ build/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build $(XSCHEM_HOME)/.xschem
 	$(XSCHEM) -o build -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* into $@"; exit 1; }
-
-# the core's schematic with the wire loads of its layout, for the whole-circuit configuration
-build/thermo_core_loaded.spice: build/thermo_core.spice spice/thermo_core_wire_loads.spice
-	awk 'FNR == NR {loads = loads $$0 "\n"; next} /^\.ends/ {printf "%s", loads} {print}' spice/thermo_core_wire_loads.spice $< > $@
-	@test $$(grep -c '^Cw_' $@) -eq $$(grep -c '^Cw_' spice/thermo_core_wire_loads.spice) || { echo "wire loads not placed in $@"; exit 1; }
 
 build/offset_ref_open.spice: build/offset_ref.spice scripts/break_loop.py
 	$(PYTHON) scripts/break_loop.py $< --subckt offset_ref --device XIN_FB --net fb --pin fb_gate -o $@
@@ -65,6 +60,10 @@ build/layout/%.gds: layout/%.tcl
 
 conversion: netlists
 	$(SIGNOFF) sim signoff/fosse_thermo.toml conversion --corner tt
+
+# Each device of the core, offset_ref and the subtractor moved alone by its own sigma; not part of CI.
+mismatch-budget: netlists
+	$(PYTHON) scripts/mismatch_budget.py --jobs 2 --out build/mismatch_budget
 
 pytest:
 	$(PYTHON) -m pytest -q tests
