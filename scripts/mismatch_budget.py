@@ -102,12 +102,55 @@ def perturbations(text, cell):
     return found
 
 
-def deck(header, netlists, temperature, probe, items):
+def bench_lines(header, netlists, temperature):
     lines = [f"* mismatch budget, {temperature} C", header]
     lines += [f".include {path}" for path in netlists]
     lines += [f".include {ROOT}/benches/include/held_output.spice",
-              ".option klu noopiter gminsteps=0", "Vdd vdd 0 {vdd}", "Ven en_src 0 {vdd}", "Ren en_src en_a 1k",
-              f".temp {temperature}", ".control", "set num_threads=1", "op",
+              ".option klu", "Vdd vdd 0 {vdd}", "Ven en_src 0 {vdd}", "Ren en_src en_a 1k",
+              f".temp {temperature}"]
+    return lines
+
+
+def settle_deck(header, netlists, temperature, probe):
+    """A transient into the running state, as the sweep bench takes it, written out as a raw file."""
+    lines = bench_lines(header, netlists, temperature)
+    # straight to source stepping, and 60 us of transient where that fails, as in the sweep bench
+    lines += [".control", "set num_threads=1", "optran 0 0 1 500n 60u 0", "tran 100n 35u",
+              f"meas tran settled avg {probe} from=30u to=35u", "let settled = abs(settled)",
+              'echo "settled $&settled"', "set filetype=ascii", "write settled.raw", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def last_point(raw):
+    """{node: volts} at the last point of an ascii raw file, the front end's own nodes only."""
+    names, values, count = [], [], None
+    lines = raw.splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [line.split()[1] for line in lines[start:start + count]]
+        body = lines.index("Values:") + 1
+        numbers = " ".join(lines[body:]).split()
+    except (StopIteration, ValueError, IndexError) as error:
+        raise BudgetError(f"the raw file is not readable: {error}")
+    if len(numbers) < count + 1 or len(numbers) % (count + 1):
+        raise BudgetError("the raw file ends inside a point")
+    values = [float(number) for number in numbers[-count:]]
+    table = {}
+    for name, value in zip(names, values):
+        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else None
+        if node and "#" not in node and node.startswith(tuple(f"{instance}." for instance in INSTANCES.values())):
+            table[node] = value
+    if not table:
+        raise BudgetError("the raw file holds no node of the front end")
+    return table
+
+
+def deck(header, netlists, temperature, probe, items, nodes):
+    """Each device moved alone from the settled state: the nodesets keep every operating point in it."""
+    lines = bench_lines(header, netlists, temperature)
+    lines += [f".nodeset v({node})={value:.9g}" for node, value in sorted(nodes.items())]
+    lines += [".control", "set num_threads=1", "op",
               f"let base_current = abs({probe})", 'echo "base $&base_current"']
     for index, (_, element, parameter, sigma, relative) in enumerate(items):
         # vectors belong to the plot of the last analysis, so the nominal value is kept in a variable
@@ -146,7 +189,7 @@ def total(rows):
     return math.sqrt(sum(change ** 2 for *_, change in rows))
 
 
-def run_chunk(work, name, text, count):
+def run_deck(work, name, text):
     path = work / f"{name}.sp"
     path.write_text(text)
     log = work / f"{name}.log"
@@ -156,7 +199,25 @@ def run_chunk(work, name, text, count):
     output = log.read_text(errors="replace")
     if result.returncode != 0 or re.search(r"^\s*Error", output, re.M | re.I):
         raise BudgetError(f"ngspice failed; see {log}")
-    return parse_log(output, count)
+    return output
+
+
+def settle(work, read, text):
+    """Settled current and node voltages of one read; each read settles in its own folder."""
+    folder = work / f"{read}_settle"
+    folder.mkdir(exist_ok=True)
+    output = run_deck(folder, "settle", text)
+    found = re.findall(rf"^settled ({NUMBER})\s*$", output, re.M)
+    if len(found) != 1:
+        raise BudgetError(f"{read}: the settled current was printed {len(found)} times")
+    return float(found[0]), last_point((folder / "settled.raw").read_text())
+
+
+def run_chunk(work, name, text, count, settled):
+    base, moved = parse_log(run_deck(work, name, text), count)
+    if abs(base / settled - 1) > 1e-3:
+        raise BudgetError(f"{name}: the operating point gives {base:.5g} A against {settled:.5g} A settled")
+    return base, moved
 
 
 def main():
@@ -176,12 +237,18 @@ def main():
         for cell, path in zip(INSTANCES, netlists):
             items += perturbations(path.read_text(), cell)
         chunks = [items[start::args.jobs] for start in range(args.jobs)]
+        with ThreadPoolExecutor(len(READS)) as pool:
+            starts = {read: pool.submit(settle, work, read, settle_deck(header, netlists, temperature, probe))
+                      for read, (temperature, probe) in READS.items()}
+            states = {read: job.result() for read, job in starts.items()}
         jobs = []
         with ThreadPoolExecutor(args.jobs * len(READS)) as pool:
             for read, (temperature, probe) in READS.items():
+                settled, nodes = states[read]
                 for number, chunk in enumerate(chunks):
-                    text = deck(header, netlists, temperature, probe, chunk)
-                    jobs.append((read, chunk, pool.submit(run_chunk, work, f"{read}_{number}", text, len(chunk))))
+                    text = deck(header, netlists, temperature, probe, chunk, nodes)
+                    jobs.append((read, chunk, pool.submit(run_chunk, work, f"{read}_{number}", text, len(chunk),
+                                                          settled)))
             results = {read: [] for read in READS}
             for read, chunk, job in jobs:
                 base, moved = job.result()

@@ -74,3 +74,14 @@ def test_run_off_its_state_fails():
     items = [("a", "", "delvto", 1e-3, False)]
     with pytest.raises(mismatch_budget.BudgetError):
         mismatch_budget.sensitivities(1.0, [0.5], items)
+
+
+def test_settled_state_is_the_last_point():
+    nodes = mismatch_budget.last_point((CASES / "budget_settled.raw").read_text())
+    assert nodes == {"xcore.ref_p": 1.25}
+
+
+@pytest.mark.parametrize("name", ["budget_settled_short.raw", "garbled.txt", "empty.txt"])
+def test_unreadable_raw_fails(name):
+    with pytest.raises(mismatch_budget.BudgetError):
+        mismatch_budget.last_point((CASES / name).read_text())
