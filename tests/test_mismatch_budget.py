@@ -77,11 +77,11 @@ def test_run_off_its_state_fails():
 
 
 def test_settled_state_is_the_last_point():
-    nodes = mismatch_budget.last_point((CASES / "budget_settled.raw").read_text())
+    nodes = mismatch_budget.last_point((CASES / "budget_settled.txt").read_text())
     assert nodes == {"xcore.ref_p": 1.25}
 
 
-@pytest.mark.parametrize("name", ["budget_settled_short.raw", "garbled.txt", "empty.txt"])
+@pytest.mark.parametrize("name", ["budget_settled_short.txt", "garbled.txt", "empty.txt"])
 def test_unreadable_raw_fails(name):
     with pytest.raises(mismatch_budget.BudgetError):
         mismatch_budget.last_point((CASES / name).read_text())
