@@ -235,3 +235,95 @@ revised plan was reviewed again. Findings R come from the circuit, findings P fr
      - The controller testbench checks the cycles from en to done and every count against the periods that it
        sees in the window.
      - The planted fault window_off_by_one, caught by ``logic_bench``.
+
+Review of the whole specification built, and of the core's re-size
+-------------------------------------------------------------------
+
+The landed work was read from its leaf netlists, layout note, pending list, datasheet plots and a clean-clone
+CI run, with block runs of the core alone (schematic and extraction), of the front end alone on both views,
+and of the mismatch bench with two more seed sets. The plan's wake-up section was then rewritten, and the
+rewrite was read again against the specification. Findings R come from the circuit, findings P from the plan.
+The re-size that these findings call for is not in the landed circuit yet, so most of them stand in
+``signoff/pending`` with their figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R5
+     - Wake-up at ss_cold is 28.1 us against 10 us: nothing for 8 us after en_a, a burst of I_OSC to 20 times
+       final and a ringing settle. The I_REF mirror is lvt PMOS at g_m/I_D of 16 to 20 V⁻¹, so its gates are
+       large for the spread and slow.
+     - serious
+     - The I_REF family toward strong inversion, a start-up that acts within 1 us with a bounded injection,
+       τ ≤ 0.6 us at every first-order node at ss_cold. Not in the landed core.
+     - wakeup at ss_cold on the extracted core (pending). Block runs of a re-sized core on its schematic are
+       in ``doc/notes/core_wakeup.rst``.
+   * - R6
+     - The untrimmed spread has no margin: 1.42, 1.95 and 1.38 % on the schematic and 2.29, 1.89 and 1.73 % on
+       the extraction over seeds 1, 101 and 202, against 2 %.
+     - serious
+     - A mismatch budget by device, and area where it dominates.
+     - ``make mismatch-budget`` and ``doc/notes/mismatch_budget.rst``: 1.72 % by the budget against 1.60 %
+       pooled over the 90 samples on the schematic. untrimmed_spread on the extracted core: 2.29 % in the
+       clean-clone run of c9f695b (pending).
+   * - R7
+     - The start-up lifts its sense node through a 32 fF capacitor against about 30 fF of wiring on the drawn
+       core.
+     - serious
+     - A DC start-up, a copy of I_REF against a small reference. Not in the landed core.
+     - core_start on the extraction at every corner (``signoff/thermo_core.toml``). The block run with 100 fF
+       on the sense node is for the DC start-up and has not been made on the landed core.
+   * - R8
+     - The gain word puts ff_hot at code 3, and gain bits 0 and 1 step 0.0190 of the mid current on top of the
+       mid code and 0.0176 on top of code 0, so the model reads 10 counts high at 125 C for that part.
+     - moderate
+     - The word re-centred and the cause of the steps found. Not in the landed subtractor.
+     - The trim codes at every corner in the README, model_agreement at ff_hot (pending).
+   * - R9
+     - The whole circuit ran the core's schematic with its wiring lumped to vss, so no whole-circuit row was
+       judged on the extraction, and the active bench gave 24.0 uA on the extraction against 11.33 uA of the
+       front end alone.
+     - moderate
+     - thermo_core's layout key in the whole-circuit configuration, and the lumped wire loads, their script
+       and its test removed.
+     - Every whole-circuit row on the extracted core in the clean-clone run. The active bench's split is in
+       ``doc/notes/thermo_core_layout.rst``.
+   * - P6
+     - Sized to g_m/I_D of 7 at their unit currents, the D1, D2 and loop-output mirrors would need L of 30 to
+       130 um and get slower.
+     - serious
+     - Strong inversion only for the I_REF family.
+     - The time-constant table of the re-size (block runs, ``doc/notes/core_wakeup.rst``).
+   * - P7
+     - A budget of 0.3 % at 5 us leaves 1.8 % after four time constants of 1 us, and peak_b (τ ≈ 1.6 us) was
+       left out.
+     - serious
+     - τ ≤ 0.6 us at every first-order node at ss_cold, peak_b included, the subtractor and offset_ref within
+       2 us of the core.
+     - The time-constant table, wakeup at ss_cold.
+   * - P8
+     - Moving a matched group's thresholds together cancels, so a budget by group reads near zero.
+     - serious
+     - Each device or unit moved alone, σ² = Σ S_i² σ_i².
+     - ``scripts/mismatch_budget.py`` and its tests, ``doc/notes/mismatch_budget.rst``.
+   * - P9
+     - Even a core that costs nothing removes at most half of the front-end reads' 190 CPU-minutes.
+     - serious
+     - CI time sought in the read chains.
+     - The clean-clone run's CPU per bench in the README; cpu_budget stays pending with its figure.
+   * - P10
+     - pfet_01v8 needs about 1.06 V of V_SG at ss_cold, which leaves no room below a core mirror at 1.6 V.
+     - moderate
+     - The core's mirrors stay lvt.
+     - The headroom printout at ss_cold of the re-size (block runs).
+
+A bench fault was found on the way. The pair-offset bench set every D2 unit's delvto outright, which erased the
+kit's own corner shift of the threshold (+17.0 mV at ss, -17.0 mV at ff for that size), so at ss_cold and
+ff_hot it held the pair about 17 mV apart in every run. That made the 37.4 us and 22.5 us of
+pair_offset_settle. The bench now adds its offset to each unit's own value (``doc/notes/bench_fixes.rst``).

@@ -71,3 +71,57 @@ Effect on the whole circuit
    the second attempt's core still starting then, the whole-circuit conversion at tt saw no periods and read
    16383, as the dead-oscillator rule requires. With the fourth attempt's core the fast conversion at tt reads
    361, 0.71 counts from its own periods (``signoff sim`` of the conversion bench).
+
+Fifth attempt, in block runs only
+   The re-size of the plan's wake-up section was tried on the core's schematic, with ``signoff sim`` of each
+   bench on a copy of the project whose core was changed and nothing else. Its layout was not redrawn in
+   time, so it is not in the project, and the rows below stand as they are on the landed core.
+
+   The I_REF family became eight input units, two R_b units, five iptat units and one translinear feed unit
+   of pfet_01v8_lvt at W = 1.8, L = 18 (strong inversion, against W = 10, L = 10 before), with cascodes of
+   W = 6, L = 1 and a cascode bias diode of W = 1.15, L = 20. iptat is then five eighths of I_REF. The peaking
+   pair went to three units of W = 75, L = 5 for Mp2 against Mp1 (W = 74, L = 5), so peak_b carries less gate
+   area at more current, and the D1, D2 and loop-output mirrors went to W = 4.8, L = 4.8 and W = 5.6, L = 4.2.
+   The start-up senses a copy of I_REF against a small reference current and drives followers on the large
+   gates, with no coupling capacitor.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench (schematic of the re-sized core)
+        - tt
+        - ss_cold
+        - ff_hot
+      * - wakeup, settle to 1 % (limit 10 us at ss_cold)
+        - 6.63 us
+        - 11.1 us
+        - 4.78 us
+      * - core_start, enable and rest start (ok = 1 at each)
+        - 3.6 us, 2.5 us
+        - 9.5 us, 6.4 us
+        - 3.9 us, 4.0 us
+      * - core_start with 100 fF on the start-up's sense node (ok = 1 at each)
+        - 5.5 us, 5.3 us
+        - 9.9 us, 9.0 us
+        - 7.1 us, 7.1 us
+      * - pair_offset, shift and settle
+        - 0.94 %, 4.85 us
+        - 4.61 %, 10.5 us
+        - 2.37 %, 4.47 us
+      * - supply_shift
+        -
+        -
+        - 0.949 C
+      * - powerdown_current
+        -
+        -
+        - 14.4 nA
+      * - active_current (front end and controller)
+        - 19.6 uA
+        -
+        -
+
+   untrimmed_spread with seeds 1, 101 and 202 (30 samples each) gave 1.86, 1.71 and 1.07 %, which pools to
+   1.59 % over the 90 samples, against 1.60 % for the landed core's schematic. The wake-up at ss_cold fell
+   from 28.1 us to 11.1 us, which still misses the 10 us row; the subtractor, which alone needed 7.75 us, is
+   what is left. The pair-offset shift at ss_cold (4.61 %) and the supply shift at ff_hot (0.949 C) are thin.

@@ -128,83 +128,62 @@ Device names from gate labels
 Benches on the extracted core
 -----------------------------
 
-``signoff/thermo_core.toml`` simulates the extraction in CI (core_start at every corner). The whole-circuit
-configuration runs the core's schematic with the wire loads of this layout lumped to vss
-(``spice/thermo_core_wire_loads.spice``, written by ``scripts/wire_loads.py`` from ``signoff extract``),
-because the extraction made the whole-circuit decks about 1.37 times slower (60 us copies of the conversion
-at tt, 622 against 455 CPU-seconds), which put the fine conversion near 95 minutes. The extracted netlist
-holds 1088 capacitors and 247 devices against about 170 devices in the schematic. These benches were run on
-the extraction with ``signoff sim`` outside CI, each once:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Corner
-     - Figure on the extracted core
-     - Subtractor
-   * - trim
-     - tt
-     - error_max_degc 0.56 C (t_d fitted 7.5 ns, codes 43 and 38)
-     - present gain word
-   * - sweep
-     - ff_hot
-     - δ of I_OSC 0.99 %
-     - earlier gain word
-   * - pair_offset
-     - tt
-     - shift 0.95 %, settling 14.0 us
-     - earlier gain word
-   * - wakeup
-     - tt, ss_cold
-     - 15.8 us, 22.4 us (limit 10 us at ss_cold, pending)
-     - earlier gain word
-   * - startup with the startup_open patch
-     - tt
-     - ok_1ms = 0, the fault is caught
-     - earlier gain word
-
-The crossings of ``doc/notes/crossings.rst`` also ran on the extracted core. The wire loads lumped to vss
-count every coupling capacitor as a load on both of its nets, so they load the schematic somewhat more than
-the extraction does. The wakeup bench at ss_cold gave 28.1 us with them and the present gain word, and
-22.4 us on the extraction with the earlier one.
+``signoff/thermo_core.toml`` simulates the extraction (core_start at every corner), and thermo_core has its
+layout key in ``signoff/fosse_thermo.toml`` too, so every whole-circuit bench simulates the extracted core.
+The wire loads that the whole circuit used to lump to vss in its place (``spice/thermo_core_wire_loads.spice``
+and ``scripts/wire_loads.py``) have left the project. The extracted netlist holds 1088 capacitors and 247
+devices against 191 devices in the schematic, and made the whole-circuit decks about 1.37 times slower (60 us
+copies of the conversion at tt, 622 against 455 CPU-seconds).
 
 The whole circuit on the extraction
 -----------------------------------
 
-A clean-clone run of ``.ci/run`` was made with thermo_core's layout key in the whole-circuit configuration
-(commit 9145fac, which differs from 0d8b29a only in that key and its pending row, and did not land). It took
-4335 s and 521 CPU-minutes for ``make test``, against 3111 s and 342 CPU-minutes on the loaded schematic.
-The rows below moved or failed. Every other row stayed met, and the three planted faults were caught.
+Two clean-clone runs of ``.ci/run`` simulated the extraction in the whole circuit: 9145fac (4335 s and 521
+CPU-minutes for ``make test``) and c9f695b, which had the same circuit and benches except the pair-offset
+bench's threshold fix and was stopped when the session ended, before its trim, resolution, model and fine
+conversion benches had finished. The rows below moved or failed against the loaded schematic. Every other row
+stayed met, and in 9145fac the three planted faults were caught.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Loaded schematic (98d0fa2)
-     - Extracted core (9145fac)
+     - Extracted core
    * - startup_1us at tt
      - 1
-     - 0 (I_PTAT 498.3 nA 20 us after the 1 us ramp, more than 1 % under its final value)
+     - 0: I_PTAT 498.3 nA 20 us after the 1 us ramp against 508.6 nA final (c9f695b)
    * - untrimmed_spread
      - 1.42 %
-     - 2.29 % (limit 2 %)
+     - 2.29 % (limit 2 %, c9f695b)
    * - trim_error_mismatch
      - worst 1.03 C
-     - seed 4 refused, its offset needs code -4.8
+     - seed 4 refused, its offset needs code -4.8 (9145fac)
    * - trim_error at ss_cold, ff_hot
      - 1.13 C, 1.55 C
-     - 0.76 C, 1.85 C
+     - 0.76 C, 1.85 C (9145fac)
    * - model_agreement at ss_cold, ff_hot
      - 0.30 C, 0.81 C
-     - 0.91 C, 1.21 C
+     - 0.91 C, 1.21 C (9145fac)
    * - wakeup at ss_cold
      - 28.1 us
-     - 26.3 us
+     - 26.3 us (c9f695b)
+   * - pair_offset_settle at ss_cold, with the bench's fix
+     - 18.4 us (``signoff sim``)
+     - 20.8 us (c9f695b)
    * - active_current
      - 17.2 uA
-     - 24.0 uA (limit 25 uA)
+     - 24.0 uA (limit 25 uA, 9145fac and ``signoff sim`` on the same netlists)
 
-The start-up, the spread and the mismatched trim are design work on the drawn core, and until they are met the
-whole-circuit configuration keeps the loaded schematic, with the extraction in ``signoff/pending``. Why the
-active current rose by 7 uA on the extraction was not looked into.
+These stand in ``signoff/pending`` with both figures. The re-size of the plan's wake-up section is what they
+wait for (``doc/notes/core_wakeup.rst``).
+
+Active current on the extraction
+   In the active bench the front end draws 16.1 uA and the controller 7.9 uA on the extraction at tt, against
+   11.2 and 5.9 uA on the loaded schematic. The front end alone, enabled by a source as in the active bench's
+   timing and read over the same 40 to 60 us, draws 11.33 uA on the extraction (core 1.97, offset_ref 1.24,
+   subtractor 2.24, oscillator 5.87 uA) both through the thermo_afe level and with the leaves placed apart,
+   and 11.24 uA on the schematic with the leaves apart. With the leaves placed apart beside the synthesised controller, which drives en_a, the
+   front end draws 11.38 uA and the controller 6.33 uA. The extra current therefore appears only with the
+   thermo_afe level and the controller together, and its cause is not found yet. These runs were decks written
+   for the purpose from the active bench's run folder, not project benches.

@@ -24,93 +24,65 @@ subtractor straightens it and applies the trim, and a relaxation oscillator turn
 
 ## Results
 
-The figures below come from a clean-clone run of `.ci/run` on 98d0fa2 (8 cores, empty HOME), read from its
-run folder. The whole-circuit configuration simulates the core's schematic with the wire loads of its layout
-lumped to vss ("loaded" below), and the core's own configuration simulates its extraction. Nothing is signed
-off while rows stand in `signoff/pending`. The datasheet (`doc/datasheet.rst`) has the same figures in its
-electrical table, with plots.
+Every whole-circuit bench in `signoff/fosse_thermo.toml` now simulates the core's extraction. The figures below
+come from two clean-clone runs of `.ci/run` (empty HOME, ../shared beside it, 8 cores), read from their run
+folders. The run of c9f695b, this configuration, shared the machine with block runs of other work and was
+stopped when the session ended, before its trim, resolution, model and fine-conversion benches and its faults
+had finished, so those rows are given from the run of 9145fac, which simulated the same circuit and benches
+with the same layout key (it differed only in the pair-offset bench's threshold fix and the name of the
+conversion decks' untrimmed reading). Nothing is signed off while rows stand in `signoff/pending`.
 
-`signoff run signoff/thermo_core.toml` ended SIGNOFF PASS: Magic's and KLayout's DRC with zero errors, LVS
-matched (191 devices and 6 ports), the planted fault mirror_unit_open caught by LVS, and core_start met on the
-extraction at every corner. The enable and start times below are from `signoff sim` runs of the same bench:
+`signoff run signoff/thermo_core.toml` ended SIGNOFF PASS in the run of c9f695b: Magic's and KLayout's DRC
+with zero errors, LVS matched, the planted fault mirror_unit_open caught by LVS, and core_start met on the
+extraction at every corner.
 
-| thermo_core, extracted | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| core_start.ok (limit 1) | 1 | 1 | 1 |
-| enable from power-down to 1 % of I_PTAT | 13.9 us | 17.0 us | 14.1 us |
-| start from the zero-current state with en_a high | 14.5 us | 17.5 us | 13.9 us |
-| I_PTAT | 506 nA | 362 nA | 741 nA |
-| area | 86,365 um² | | |
+| Row (extracted core) | Limit | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|
+| model_error (model) | 2.5 C | met | met | met | 9145fac |
+| model_agreement (model against transistors) | 0.5 C | 0.30 C | **0.91 C** | **1.21 C** | 9145fac |
+| trim_error | 2.5 C | 0.56 C | 0.76 C | 1.85 C | 9145fac |
+| trim_error_mismatch (own, 5 seeds at tt) | 2.5 C | **seed 4 refused** | | | 9145fac |
+| resolution_fast, resolution_fine, monotonic | 1 C, 0.25 C, 1 count | met | met | met | 9145fac |
+| conversion_time | 450 us | 435.4 us | 435.4 us | | c9f695b |
+| conversion (count against own periods) | 2 counts | 0.24 | 0.03 | met (9145fac) | c9f695b |
+| nonlinearity δ of I_OSC | 2 % | 0.73 % | 0.84 % | 0.94 % | c9f695b |
+| supply_shift | 1 C | 0.63 C | 0.55 C | 0.85 C | c9f695b |
+| wakeup | 10 us | | **26.3 us** | | c9f695b |
+| startup_1us, startup_1ms | 1 | **0**, 1 | 1, 1 | 1, 1 | c9f695b |
+| untrimmed_spread (σ/mean, 30 samples) | 2 % | **2.29 %** | | | c9f695b |
+| active_current (front end 16.1, controller 7.9 uA) | 25 uA | 24.0 uA | | | signoff sim, same netlists |
+| powerdown_current | 100 nA | | | 14.4 nA | c9f695b |
+| stability (phase margin), charged_enable_edges | 45 deg, 5 edges | 75.5 deg, 10 | 73.8 deg, 9 | 79.7 deg, 11 | c9f695b |
+| pair_offset_shift (own) | 5 % | 0.98 % | 1.93 % | 0.18 % | c9f695b |
+| pair_offset_settle (own) | 20 us | 13.8 us | **20.8 us** | 16.2 us | c9f695b |
+| logic_bench, logic_reset | 0 | 0, 0 | | | c9f695b |
+| flow_violations, setup and hold slack | 0, ≥ 0 ns, ≥ 0 ns | 0, 76.7 ns, 0.135 ns | | | c9f695b |
 
-`signoff run signoff/fosse_thermo.toml` ended SIGNOFF OPEN: 24 of 27 spec items met, and the three planted
-faults caught. The whole circuit, loaded core, from the same run:
+The rows in bold are missed and stand in `signoff/pending` with both their extracted and schematic figures.
+On the core's schematic with its wiring lumped to vss (clean-clone run of 98d0fa2) startup_1us,
+untrimmed_spread (1.42 %) and trim_error_mismatch (worst 1.03 C) were met. The pair-offset bench used to set
+each D2 unit's threshold shift outright and so erased the kit's own shift at the ss and ff corners (about
+17 mV), which made the 37.4 us and 22.5 us of pair_offset_settle in earlier runs (`doc/notes/bench_fixes.rst`).
+The active current on the extraction is 24.0 uA in the active bench, while the front end alone draws 11.33 uA
+on the extraction against 11.24 uA on the schematic, and 11.38 uA beside the synthesised controller when the
+leaves are placed without the thermo_afe level (`doc/notes/thermo_core_layout.rst`); the rise is not
+explained yet.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| model_error (real-number model, -40 to 125 C every 5 C) | 2.5 C | 0.78 C | 0.93 C | 0.75 C |
-| model_error_stretch (printed) | 1.5 C | 0.78 C | 0.93 C | 0.75 C |
-| model_agreement (model against transistors, -40, 27 and 125 C) | 0.5 C | 0.20 C | 0.30 C | **0.81 C** |
-| trim_error | 2.5 C | 0.56 C | 1.13 C | 1.55 C |
-| trim_error_stretch (printed) | 1.5 C | 0.56 C | 1.13 C | **1.55 C** |
-| trim_error_mismatch (own, 5 seeds) | 2.5 C | worst 1.03 C (0.62, 0.69, 0.42, 0.73, 1.03) | | |
-| trim codes (gain, offset), t_d | | 46, 39, 8.1 ns | 94, 35, 6.9 ns | 3, 44, 9.1 ns |
-| resolution_fast | 1 C | 0.383 C | 0.479 C | 0.286 C |
-| resolution_fine | 0.25 C | 0.096 C | 0.120 C | 0.071 C |
-| monotonic, least rise for 5 C at 1.6 and 1.95 V | 1 count | 13.2, 13.2 | 10.4, 10.4 | 17.5, 17.5 |
-| conversion_time | 450 us | 435.4 us | 435.4 us | 435.4 us |
-| conversion (count against own periods) | 2 counts | 0.31 | 0.78 | 0.18 |
-| conversion_fine | 2 counts | 0.15 | | |
-| nonlinearity δ of I_OSC | 2 % | 0.73 % | 0.86 % | 0.83 % |
-| supply_shift | 1 C | 0.65 C | 0.54 C | 0.84 C |
-| wakeup | 10 us | | **28.1 us** | |
-| startup_1us, startup_1ms | 1 | 1, 1 | 1, 1 | 1, 1 |
-| untrimmed_spread (σ/mean, 30 seeds) | 2 % | 1.42 % | | |
-| active_current | 25 uA | 17.2 uA (front end 11.2, controller 5.9) | | |
-| powerdown_current | 100 nA | | | 14.4 nA |
-| powerdown_stretch (printed) | 20 nA | | | 14.4 nA |
-| stability (phase margin, biased from the core) | 45 deg | 75.5 deg | 73.8 deg | 79.7 deg |
-| charged_enable_edges (own) | 5 edges | 10 | 9 | 11 |
-| pair_offset_shift (own) | 5 % | 0.94 % | 4.55 % | 2.61 % |
-| pair_offset_settle (own) | 20 us | 10.8 us | **37.4 us** | **22.5 us** |
-| logic_bench, logic_reset (180 checks around the model; reset) | 0 | 0, 0 | | |
-| flow_violations, setup and hold slack (slow and fast corners) | 0, ≥ 0 ns, ≥ 0 ns | 0, 76.7 ns, 0.135 ns | | |
-
-The rows in bold are missed and stand in `signoff/pending`. The planted faults startup_open (start-up rows),
-window_off_by_one (logic bench) and trim_bits_reversed (model_error, 53.6 C at tt with the patch in a
-`signoff sim`) were caught. The wake-up and the pair-offset settling wait for the core's re-size in the plan's
-wake-up section. The model misses its agreement at ff_hot because the gain word does not add up leg by leg at
-the code that part trims to (`doc/notes/model.rst`). Earlier figures on the extracted core, from `signoff sim`
-runs with an earlier gain word: trim_error 0.56 C at tt, δ 0.99 % at ff_hot, pair-offset shift 0.95 % and
-settling 14.0 us at tt. A clean-clone run of 9145fac, with the extracted core in the whole circuit, failed
-startup_1us at tt, untrimmed_spread (2.29 %) and one seed of trim_error_mismatch, which are not met on the
-drawn core yet (`doc/notes/thermo_core_layout.rst`).
-
-The crossings of the corner ranges are in `doc/notes/crossings.rst`, where every block met its row.
+A re-size of the core for the wake-up (the I_REF family in strong inversion, a DC start-up) reached 11.1 us at
+ss_cold and 1.59 % of spread over 90 samples in block runs on its schematic, but its layout was not redrawn in
+time, so it is not in the project (`doc/notes/core_wakeup.rst`). The mismatch budget of the landed front end
+is in `doc/notes/mismatch_budget.rst`.
 
 ### CI time
 
-The budgets are 60 minutes of wall time on 8 cores and 150 CPU-minutes for `make test`. A clean-clone run of
-`.ci/run` on 98d0fa2 (8 cores, empty HOME) took 3111 s of wall
-time for `make test`, within the 60 minutes, and 342 CPU-minutes, over the 150, so cpu_budget stands in
-`signoff/pending`. The CPU is the user and system time of every process of the run, read from /proc every 5 s,
-so processes shorter than that are left out. For its first 41 minutes it shared the machine with a
-`signoff sim` of the model bench on a patched copy (two ngspice runs at a time, nice 10). The sign-off of `signoff/fosse_thermo.toml` spent 2620 s on its
-rows and 472 s on its three faults, which signoff runs after the rows. CPU a bench (CPU-minutes, all corners
-and samples together):
-
-| Bench | CPU-min | Bench | CPU-min |
-|---|---|---|---|
-| resolution (9 runs) | 76 | trim (3 corners and 5 seeds at tt) | 69 |
-| model (3 corners) | 45 | conversion (ss_cold 5, tt 9, ff_hot 19) | 33 |
-| fault trim_bits_reversed | 29 | conversion_fine (tt) | 27 |
-| active | 27 | supply | 14 |
-| startup, and the fault startup_open | 5 and 5 | flow | 3 |
-
-The rest (sweep, mismatch, pair offset, core_start, wake-up, stability, powerdown, charged enable, logic) took
-3 CPU-minutes or less each. An earlier clean-clone run, of 55dfd61, took 5985 s and 562 CPU-minutes, and
-shared the machine for its first 59 minutes with an ngspice run of another clean-clone run. Since then the
-start-up bench runs each ramp in a deck of its own, so the idle copy of the front end no longer costs half of
-each matrix load (`doc/notes/bench_fixes.rst`).
+The budgets are 60 minutes of wall time on 8 cores and 150 CPU-minutes for `make test`. The clean-clone run of
+9145fac, with the extracted core in the whole circuit as now, took 4335 s and 521 CPU-minutes, over both, so
+cpu_budget stands in `signoff/pending`. The run of c9f695b shared the machine with block runs for its first
+20 minutes and was stopped when the session ended, so it gives no time. On the loaded schematic (98d0fa2) the
+run took 3111 s and 342 CPU-minutes: resolution 76, trim 69, model 45, conversion 33, the fault
+trim_bits_reversed 29, conversion_fine 27, active 27, supply 14, startup 5 and its fault 5, flow 3, and 3 or
+less for every other bench. The CPU is the user and system time of every process of the run, read from /proc
+every 5 s.
 
 What brought the run down from the earlier ones (`doc/notes/conversion_runtime.rst`,
 `doc/notes/bench_fixes.rst`):
@@ -118,23 +90,21 @@ What brought the run down from the earlier ones (`doc/notes/conversion_runtime.r
 - Every front-end read starts Newton from an operating point of its own corner and a nearby temperature, so
   none takes the 60 us transient operating point.
 - The controller's clock is a digital node made by XSPICE's `d_osc`, so its edges no longer cut the analog
-  step. Run alone with `signoff sim`, the fast conversions took 7, 17 and 37 CPU-minutes at ss_cold, tt and
-  ff_hot, where an earlier clean-clone run had used 43, 56 and 72, and the fine conversion (59 alone) is back
-  in CI.
-- The start-up bench's 1 ms ramp runs with a 10 uV node tolerance and a 1 us step limit. At ff_hot it had
-  crawled below 0.2 V of supply. Each ramp runs in a deck of its own, side by side.
+  step.
+- The start-up bench's 1 ms ramp runs with a 10 uV node tolerance and a 1 us step limit, and each ramp runs in
+  a deck of its own, side by side.
 - The trim, resolution and model runs, chains of short reads, run at nice 10, so that the single long runs are
   not starved by them.
 
-The longest single run is the fine conversion, 1690 us of whole-circuit transistor simulation, and the front
-end costs 1.2 ms a Newton iteration (388 devices, 1974 equations). The trim, resolution and model benches, about
-190 CPU-minutes together, are chains of such front-end reads at every temperature, code and seed that their
-rows name.
+The longest single run is the fine conversion, 1690 us of whole-circuit transistor simulation. The extracted
+core has 247 devices and 1088 capacitors against 191 devices in its schematic, and made the whole-circuit decks
+about 1.37 times slower.
 
 ## Building and testing
 
 ```
 make          # netlists the leaf schematics, draws the core's layout and runs a whole-circuit conversion at tt
+              # at the mid trim codes, so its untrimmed_degc is a reading before trim
 make test     # the script tests, then signoff run on each configuration in signoff/
 ```
 
@@ -164,11 +134,12 @@ which places the kit's device cells in rows and joins them with straight wires (
 picture in `doc/thermo_core_layout.png`). The D1/D2 pair and its sink are equal units interleaved about a common
 centroid, the mirrors and the peaking pair are common-centroid arrays with dummies, and R_b and R_p are 13 and
 20 equal res_high_po segments interleaved in one block. `signoff/thermo_core.toml` holds its DRC, LVS, the
-planted fault mirror_unit_open and the start-up row core_start on the extraction. The whole-circuit
-configuration runs the core's schematic with the wire loads of this layout lumped to vss
-(`spice/thermo_core_wire_loads.spice`, written by `scripts/wire_loads.py`). A clean-clone run with the
-extraction in its place took 4335 s, and startup_1us at tt, untrimmed_spread and one seed of the trim with
-mismatch failed there (`doc/notes/thermo_core_layout.rst`, `signoff/pending`).
+planted fault mirror_unit_open and the start-up row core_start on the extraction. thermo_core has its layout
+key in `signoff/fosse_thermo.toml` as well, so every whole-circuit bench simulates the extracted core.
+
+`make mismatch-budget` (not part of CI) moves the threshold of each device of the core, offset_ref and the
+subtractor alone by its own sigma and reads I_PTAT at 27 C and I_OSC at -40 C; the table and its agreement with
+the sampled spread are in `doc/notes/mismatch_budget.rst`.
 
 The core's output iptat is 2.5 times I_REF, from five units of the I_REF mirror, and not a copy of the
 translinear cell's output. At the loop's operating point both are ηkT/qR_b times a fixed factor, so they follow
