@@ -44,7 +44,7 @@ extraction at every corner.
 | trim_error_mismatch (own, 5 seeds at tt) | 2.5 C | **seed 4 refused** | | | 9145fac |
 | resolution_fast, resolution_fine, monotonic | 1 C, 0.25 C, 1 count | met | met | met | 9145fac |
 | conversion_time | 450 us | 435.4 us | 435.4 us | | c9f695b |
-| conversion (count against own periods) | 2 counts | 0.24 | 0.03 | met (9145fac) | c9f695b |
+| conversion (count against own periods) | 2 counts | 0.24 | 0.03 | 0.44 | c9f695b |
 | nonlinearity δ of I_OSC | 2 % | 0.73 % | 0.84 % | 0.94 % | c9f695b |
 | supply_shift | 1 C | 0.63 C | 0.55 C | 0.85 C | c9f695b |
 | wakeup | 10 us | | **26.3 us** | | c9f695b |
