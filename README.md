@@ -29,8 +29,8 @@ come from two clean-clone runs of `.ci/run` (empty HOME, ../shared beside it, 8 
 folders. The run of c9f695b, this configuration, shared the machine with block runs of other work and was
 stopped when the session ended, before its trim, resolution, model and fine-conversion benches and its faults
 had finished, so those rows are given from the run of 9145fac, which simulated the same circuit and benches
-with the same layout key (it differed only in the pair-offset bench's threshold fix and the name of the
-conversion decks' untrimmed reading). Nothing is signed off while rows stand in `signoff/pending`.
+with the same layout key (it lacked the pair-offset bench's threshold fix, the new name of the conversion decks'
+untrimmed reading and a refactor of the model bench that left its figures unchanged). Nothing is signed off while rows stand in `signoff/pending`.
 
 `signoff run signoff/thermo_core.toml` ended SIGNOFF PASS in the run of c9f695b: Magic's and KLayout's DRC
 with zero errors, LVS matched, the planted fault mirror_unit_open caught by LVS, and core_start met on the
