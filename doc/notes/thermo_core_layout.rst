@@ -141,7 +141,7 @@ The whole circuit on the extraction
 Two clean-clone runs of ``.ci/run`` simulated the extraction in the whole circuit: 9145fac (4335 s and 521
 CPU-minutes for ``make test``) and c9f695b. The later one adds the pair-offset bench's threshold fix, the new
 name of the conversion decks' untrimmed reading and a refactor of the model bench that left its figures
-unchanged, and it was stopped when the session ended, before its trim, resolution, model and fine conversion
+unchanged, and it was stopped before its trim, resolution, model and fine conversion
 benches had finished. The rows below moved or failed against the loaded schematic. Every other row
 stayed met, and in 9145fac the three planted faults were caught.
 

@@ -27,7 +27,7 @@ subtractor straightens it and applies the trim, and a relaxation oscillator turn
 Every whole-circuit bench in `signoff/fosse_thermo.toml` now simulates the core's extraction. The figures below
 come from two clean-clone runs of `.ci/run` (empty HOME, ../shared beside it, 8 cores), read from their run
 folders. The run of c9f695b, this configuration, shared the machine with block runs of other work and was
-stopped when the session ended, before its trim, resolution, model and fine-conversion benches and its faults
+stopped before its trim, resolution, model and fine-conversion benches and its faults
 had finished, so those rows are given from the run of 9145fac, which simulated the same circuit and benches
 with the same layout key (it lacked the pair-offset bench's threshold fix, the new name of the conversion decks'
 untrimmed reading and a refactor of the model bench that left its figures unchanged). Nothing is signed off while rows stand in `signoff/pending`.
@@ -78,7 +78,7 @@ is in `doc/notes/mismatch_budget.rst`.
 The budgets are 60 minutes of wall time on 8 cores and 150 CPU-minutes for `make test`. The clean-clone run of
 9145fac, with the extracted core in the whole circuit as now, took 4335 s and 521 CPU-minutes, over both, so
 cpu_budget stands in `signoff/pending`. The run of c9f695b shared the machine with block runs for its first
-20 minutes and was stopped when the session ended, so it gives no time. On the loaded schematic (98d0fa2) the
+20 minutes and was stopped before it finished, so it gives no time. On the loaded schematic (98d0fa2) the
 run took 3111 s and 342 CPU-minutes: resolution 76, trim 69, model 45, conversion 33, the fault
 trim_bits_reversed 29, conversion_fine 27, active 27, supply 14, startup 5 and its fault 5, flow 3, and 3 or
 less for every other bench. The CPU is the user and system time of every process of the run, read from /proc
