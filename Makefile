@@ -48,7 +48,15 @@ build/synth/thermo_ctrl.json: rtl/thermo_ctrl.sv rtl/synth.tcl
 build/thermo_ctrl_cells.spice: build/synth/thermo_ctrl.json scripts/cells_netlist.py
 	$(PYTHON) scripts/cells_netlist.py $< --top thermo_ctrl --subckt thermo_ctrl_cells -o $@
 
-layout: build/layout/thermo_core.gds
+# The whole-circuit benches simulate the core's extraction with its parallel units merged (scripts/merge_parallel.py):
+# the same circuit in 131 transistor instances in place of 223, which takes about a third off every front-end run.
+MERGED := build/layout/thermo_core.merged.spice
+
+layout: build/layout/thermo_core.gds $(MERGED)
+
+$(MERGED): build/layout/thermo_core.gds build/thermo_core.spice scripts/merge_parallel.py signoff/thermo_core.toml
+	$(SIGNOFF) extract signoff/thermo_core.toml thermo_core
+	$(PYTHON) scripts/merge_parallel.py build/extracted/thermo_core.spice -o $@
 
 # Magic falls back to its prompt after a script error, so it reads no stdin, and only a written GDS counts
 build/layout/%.gds: layout/%.tcl
@@ -68,12 +76,18 @@ mismatch-budget: netlists
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side, each into its own log, which is printed when both are done.
+# The configurations run side by side, each into its own log, which is printed when both are done. Benches
+# that simulate the same deck at the same corner (the trim's reads in the trim and model benches, the
+# resolution runs that signoff asks for twice at one supply) share one run of it through SHARED_RUNS, which
+# is emptied first, so nothing is shared between two `make test` runs.
+SHARED_RUNS := $(CURDIR)/build/shared_runs
+
 signoff: netlists layout
-	@pids=; \
+	@rm -rf $(SHARED_RUNS); pids=; \
 	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		( $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.status ) & \
+		( FOSSE_SHARED_RUNS=$(SHARED_RUNS) $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config > build/$$name.signoff.log 2>&1; \
+		  echo $$? > build/$$name.signoff.status ) & \
 		pids="$$pids $$!"; \
 	done; \
 	wait $$pids; status=0; \

@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).parent))
+import ngspice_run  # noqa: E402
 import trim  # noqa: E402
 import trim_bench  # noqa: E402
 from trim_bench import BenchError, run_all  # noqa: E402
@@ -39,21 +40,14 @@ def deck_body(path):
     return "\n".join(lines).replace("$ROOT", str(ROOT))
 
 
-def run_deck(label, body, work):
+def run_deck(label, body, work, outputs=()):
     """Runs a deck with the corner's header and netlist in its own folder; returns the log's text."""
     folder = work / label
     folder.mkdir(exist_ok=True)
     deck = folder / f"{label}.sp"
     deck.write_text(f"* model bench: {label}\n.include {os.environ['SIGNOFF_HEADER']}\n"
                     f".include {os.environ['SIGNOFF_NETLIST']}\n{body}\n")
-    log = folder / f"{label}.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
-                                env=dict(os.environ, ROOT=str(ROOT)))
-    text = log.read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^Error", text, re.MULTILINE):
-        raise BenchError(f"{label} failed in ngspice; see {log}")
-    return text
+    return ngspice_run.run(deck, folder, dict(os.environ, ROOT=str(ROOT)), outputs)
 
 
 def figure(text, name, label):
@@ -78,7 +72,7 @@ class Sweep:
         body = deck_body(ROOT / "benches/sweep.sp").replace(f".include {ROOT}/benches/include/held_output.spice", held)
         if trim_bench.pins(self.gain_code, self.offset_code) not in body:
             raise BenchError("the sweep deck no longer includes held_output.spice and afe_pins.spice as expected")
-        run_deck(self.label, body, work)
+        run_deck(self.label, body, work, ["sweep.txt"])
         path = work / self.label / "sweep.txt"
         try:
             table = np.loadtxt(path)
@@ -104,7 +98,8 @@ class Wakeup:
     """en_a steps high at the corner's temperature: when I_OSC first reaches half its final value, and 1 %."""
 
     def run(self, work):
-        self.settle_us = figure(run_deck("wakeup", deck_body(ROOT / "benches/wakeup.sp"), work), "settle_us", "wakeup")
+        text = run_deck("wakeup", deck_body(ROOT / "benches/wakeup.sp"), work, ["wakeup.txt"])
+        self.settle_us = figure(text, "settle_us", "wakeup")
         try:
             table = np.loadtxt(work / "wakeup" / "wakeup.txt", skiprows=1)
         except (OSError, ValueError) as error:
@@ -352,6 +347,7 @@ def main():
     print(f"agree_max_degc = {abs(trim.worst(agreement)):.3f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"CPU time of the runs: {usage.ru_utime + usage.ru_stime:.0f} s")
+    print(f"runs copied from another bench's identical run: {ngspice_run.shared_count(work)}")
 
 
 if __name__ == "__main__":

@@ -3,19 +3,18 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).parent))
+import ngspice_run  # noqa: E402
+from ngspice_run import BenchError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches/pair_offset.sp"
 LEAF = ROOT / "spice/leaf/thermo_core.spice"
 FIGURES = ("ratio_plus", "ratio_minus", "shift_pct", "settle_worst_us")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 def subcircuit(text, name):
@@ -54,13 +53,8 @@ def run(work, header, netlist, units):
     title, _, body = DECK.read_text().partition("\n")
     deck = work / "pair_offset_run.sp"
     deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n.control\nset d2_units = ( {names} )\n.endc\n{body}")
-    log = work / "pair_offset_run.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, stdout=handle, stderr=subprocess.STDOUT,
-                                env=os.environ | {"ROOT": str(ROOT)})
-    text = log.read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*Error", text, re.M | re.I):
-        raise BenchError(f"ngspice failed; see {log}")
+    log = deck.with_suffix(".log")
+    text = ngspice_run.run(deck, work, os.environ | {"ROOT": str(ROOT)})
     values = {}
     for name in FIGURES:
         found = re.findall(rf"^{name} = ({NUMBER})\s*$", text, re.M)

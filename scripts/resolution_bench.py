@@ -4,12 +4,13 @@
 import os
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
+import ngspice_run  # noqa: E402
 import nodesets  # noqa: E402
+from ngspice_run import BenchError  # noqa: E402
 
 ROOT = Path(os.environ.get("ROOT", Path(__file__).resolve().parents[1]))
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -24,10 +25,6 @@ BAND = 5
 FIRST_GUESS_C = -30
 
 
-class BenchError(RuntimeError):
-    pass
-
-
 def header():
     return f""".include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
@@ -38,14 +35,7 @@ def header():
 def run_deck(work, name, text):
     deck = work / f"{name}.sp"
     deck.write_text(text)
-    log = work / f"{name}.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, stdout=handle, stderr=subprocess.STDOUT,
-                                env=dict(os.environ, ROOT=str(ROOT)))
-    output = log.read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^Error", output, re.MULTILINE):
-        raise BenchError(f"{name} failed in ngspice; see {log}")
-    return output
+    return ngspice_run.run(deck, work, dict(os.environ, ROOT=str(ROOT)))
 
 
 def guess_file(work, name, log_text):
@@ -154,6 +144,7 @@ def main():
         print(f"{name} = {value:.6g}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"CPU time of the runs: {usage.ru_utime + usage.ru_stime:.0f} s")
+    print(f"runs copied from another bench's identical run: {ngspice_run.shared_count(work)}")
 
 
 if __name__ == "__main__":

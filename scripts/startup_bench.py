@@ -3,10 +3,12 @@
 
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).parent))
+import ngspice_run  # noqa: E402
 
 ROOT = Path(os.environ.get("ROOT", Path(__file__).resolve().parents[1]))
 STOP = "1.1m"
@@ -47,17 +49,13 @@ class Ramp:
                                     options=self.options, stop=STOP, limit=self.limit,
                                     read_us=self.ramp_us + SETTLE_US))
         log = deck.with_suffix(".log")
-        with open(log, "w") as handle:
-            result = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, stdout=handle, stderr=subprocess.STDOUT)
-        text = log.read_text(errors="replace")
+        text = ngspice_run.run(deck, work)
         values = {}
         for name in ("i_settled", "i_end"):
             match = re.search(rf"^{name} = ([-+0-9.eE]+)\s*$", text, re.MULTILINE)
             if match is None:
                 raise RuntimeError(f"{self.name} ramp printed no {name}; see {log}")
             values[name] = float(match.group(1))
-        if result.returncode != 0 or re.search(r"^Error", text, re.MULTILINE):
-            raise RuntimeError(f"{self.name} ramp failed in ngspice; see {log}")
         self.settled = values["i_settled"]
         self.ok = int(self.settled > MIN_IPTAT and abs(self.settled / values["i_end"] - 1) < TOLERANCE)
         return self

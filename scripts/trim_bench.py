@@ -5,7 +5,6 @@ import argparse
 import os
 import re
 import resource
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -13,6 +12,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).parent))
 import nodesets  # noqa: E402
 import trim  # noqa: E402
+from ngspice_run import BenchError  # noqa: E402
+import ngspice_run  # noqa: E402
 
 ROOT = Path(os.environ.get("ROOT", Path(__file__).resolve().parents[1]))
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -32,10 +33,6 @@ SLOWEST_PART = 1.45
 # follows costs four to six times a read. So the two reads at mid codes start from the tt state, and every
 # later read starts from the operating point of the mid read nearest in temperature.
 TT_GUESS = ROOT / "benches/include/afe_nodeset.spice"
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 def pins(gain_code, offset_code):
@@ -88,19 +85,13 @@ echo "eight_periods = $&eight"
     def run(self, work):
         deck = work / f"{self.label}.sp"
         deck.write_text(self.deck())
-        log = work / f"{self.label}.log"
-        environment = dict(os.environ, ROOT=str(ROOT))
-        with open(log, "w") as handle:
-            result = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, stdout=handle,
-                                    stderr=subprocess.STDOUT, env=environment)
-        text = log.read_text()
+        log = deck.with_suffix(".log")
+        text = ngspice_run.run(deck, work, dict(os.environ, ROOT=str(ROOT)))
         eight = re.search(r"^eight_periods = ([0-9.eE+-]+)\s*$", text, re.MULTILINE)
         first = re.search(r"^first_edge = ([0-9.eE+-]+)\s*$", text, re.MULTILINE)
         if eight is None or first is None:
             raise BenchError(f"read {self.label} gave no eight periods in {self.stop_us:.1f} us, so the front end "
-                             f"was at rest or the run failed; see {log}")
-        if result.returncode != 0 or re.search(r"^Error", text, re.MULTILINE):
-            raise BenchError(f"read {self.label} failed in ngspice; see {log}")
+                             f"was at rest; see {log}")
         period = float(eight.group(1)) / 8
         if float(first.group(1)) > 2 * period:
             raise BenchError(f"read {self.label} started late (first edge at {float(first.group(1)) * 1e6:.2f} us, "
@@ -218,6 +209,7 @@ def main():
     print(f"error_max_degc = {abs(trim.worst(part.errors)):.3f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"CPU time of the {part.reads()} reads: {usage.ru_utime + usage.ru_stime:.0f} s")
+    print(f"runs copied from another bench's identical run: {ngspice_run.shared_count(work)}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,4 @@
+* a unit that already carries a multiplier
+.subckt one d g s
+X0 d g s s sky130_fd_pr__nfet_01v8 w=2 l=4 m=2
+.ends one
