@@ -18,7 +18,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists layout conversion test pytest signoff mismatch-budget clean
+.PHONY: all netlists layout conversion test pytest signoff mismatch-budget time-constants clean
 .DELETE_ON_ERROR:
 .PRECIOUS: xschem/%.sch
 
@@ -72,6 +72,10 @@ conversion: netlists
 # Each device of the core, offset_ref and the subtractor moved alone by its own sigma; not part of CI.
 mismatch-budget: netlists
 	$(PYTHON) scripts/mismatch_budget.py --jobs 2 --out build/mismatch_budget
+
+# C, g_m and C / g_m of the front end's first-order nodes at ss_cold after a transient from enable, not part of CI
+time-constants: netlists layout
+	$(PYTHON) scripts/time_constants.py --corner ss_cold --out build/time_constants
 
 pytest:
 	$(PYTHON) -m pytest -q tests
