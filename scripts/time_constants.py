@@ -334,7 +334,8 @@ def deck(corner, netlists, wanted, enable, settle, step=None):
         # A step of a nanoampere moves its node by about half a millivolt, which is inside the default reltol
         # of a 0.5 V node, so the step run tightens the tolerances.
         lines.insert(lines.index(".control"), ".option reltol=1e-6 vntol=1e-9")
-        lines += [f"save i(Vout) i(Viptat) v({net})", f"tran 20n {stop + window:g} {stop - 6e-6:g}"]
+        lines += [f"save i(Vout) i(Viptat) v({net})", f"tran {min(20e-9, window / 1500):g} {stop + window:g} "
+                  f"{stop - 6e-6:g}"]
     for probe, name in (("i(Vout)", "iosc"), ("i(Viptat)", "iptat")):
         lines.append(f"meas tran {name}_early find {probe} at={stop - 5e-6:g}")
         lines.append(f"meas tran {name}_late find {probe} at={stop:g}")
@@ -380,9 +381,12 @@ def step_response(text, start):
     if change == 0:
         raise TauError("the step moved nothing")
     fraction = [(time, (value - initial) / change) for time, value in after]
-    crossing = next(((time, share) for time, share in fraction if share >= 1 - math.exp(-1)), None)
-    if crossing is None:
+    level = 1 - math.exp(-1)
+    index = next((index for index, (_, share) in enumerate(fraction) if share >= level), None)
+    if index is None:
         raise TauError("the step response never reached 63 %")
+    (time_before, share_before), (time_after, share_after) = ([(0.0, 0.0)] + fraction)[index:index + 2]
+    t63 = time_before + (level - share_before) * (time_after - time_before) / (share_after - share_before)
     points = [(time, math.log(1 - share)) for time, share in fraction if 0.2 <= share <= 0.8]
     if len(points) < 3:
         raise TauError("too few points between 20 and 80 % for the fit")
@@ -392,7 +396,7 @@ def step_response(text, start):
         (time - mean_time) ** 2 for time, _ in points)
     early = [(time, value - initial) for time, value in after if abs(value - initial) <= 0.05 * abs(change)]
     rate = sum(time * value for time, value in early) / sum(time ** 2 for time, _ in early) if early else float("nan")
-    return {"change": change, "t63": crossing[0], "tau_fit": -1 / slope, "initial_rate": rate}
+    return {"change": change, "t63": t63, "tau_fit": -1 / slope, "initial_rate": rate}
 
 
 def run(work, name, text, environment):

@@ -129,7 +129,7 @@ def test_settling_read_and_short_log_fails():
 def test_step_of_known_time_constant():
     response = tc.step_response((CASES / "step.txt").read_text(), 5e-5)
     assert response["change"] == pytest.approx(1e-3, rel=1e-3)
-    assert response["t63"] == pytest.approx(1e-6, rel=0.03)
+    assert response["t63"] == pytest.approx(1e-6, rel=0.005)
     assert response["tau_fit"] == pytest.approx(1e-6, rel=0.01)
     assert response["initial_rate"] == pytest.approx(1e-3 / 1e-6, rel=0.05)
 
