@@ -102,3 +102,75 @@ Sizing
    for mismatch: the budget is 0.8 % of I_PTAT from the pair and 0.6 % from the mirrors (σ over mean), and
    the pair's threshold mismatch enters as σ(ΔV_T) / ΔV with ΔV near 40 mV. The 0.8 I_D1 sink is four of the
    five D1 units' size, so I_D2 minus the sink stays positive under three sigma of pair offset.
+
+Time constants of the wake-up
+-----------------------------
+
+On the way from enable to I_OSC most nodes settle in first order: a gate or bias node of capacitance C is
+driven by a diode, a cascode source or a resistor of conductance g, so τ = C / g. The budget in the Wake-up
+section of the fosse-thermo architecture asks τ ≤ 0.6 us for every such node at ss_cold and 1.6 V, and the
+subtractor and offset_ref settled within 2 us of the core.
+
+We read the table with ``make time-constants`` (``scripts/time_constants.py --corner ss_cold``) at commit
+72a6ce3. It simulates the merged extraction of the core with offset_ref and the subtractor, the
+oscillator's capacitor node held at 0.25 V as in the wakeup bench, at ss, 1.6 V, -40 C and high resistor and
+capacitor corners. en_a rises at 1 us and the devices are read 50 us later, in the running state and not from
+an operating point. I_OSC and I_PTAT move by less than 0.001 % over the last 5 us (254.45 nA and 363.45 nA).
+
+C is the self capacitance of every device terminal on the node, taken from the intrinsic capacitance matrix,
+the overlaps and the junctions that ngspice reports for each device, plus the core's extracted wiring and the
+other leaves' wire loads and MIM capacitors. Coupling to another net counts in full, as if that net stood
+still. g is g_m + g_ds of a diode, g_m + g_mbs + g_ds of a cascode source, and 1/R for a node behind a
+resistor, with R taken from the voltage across it and its current in the running state (R_p = 410 kOhm,
+R_b = 267 kOhm).
+
+============  ==========  ======  ===========  ========  ========  ========
+Node          Driver      C (pF)  Wiring (fF)  g (uS)    I_D (nA)  τ (us)
+============  ==========  ======  ===========  ========  ========  ========
+peak_b        Mp1         5.711   355          1.938     65.1      2.95
+out_p         LoopInM0    0.787   178          0.413     19.2      1.90
+vcp           Vcp         0.907   291          0.577     60.2      1.57
+d1_p          D1InM0      0.554   152          0.449     20.9      1.23
+ref_p         RefInM0/1   2.672   267          2.936     145.4     0.91
+vcn           Vcn         0.361   132          0.444     19.3      0.81
+tl_g1         M1          0.596   155          0.764     20.9      0.78
+rb_bot        Mb          3.084   307          4.542     145.5     0.68
+d2_p          D2InM0      0.771   180          1.344     66.5      0.57
+peak_a        R_p         1.104   227          2.439     65.1      0.45
+tl_s61        M6o         0.528   40           1.392     40.1      0.38
+tl_g3         M3          0.619   176          2.205     66.5      0.28
+tl_g5         M5          0.593   171          2.391     72.7      0.25
+rb_top        R_b         0.332   183          3.752     145.5     0.089
+mp2_d         MpC0        0.195   84           5.729     145.4     0.034
+============  ==========  ======  ===========  ========  ========  ========
+
+Eight nodes of the core miss 0.6 us: peak_b, out_p, vcp, d1_p, ref_p, vcn, tl_g1 and rb_bot. d2_p meets it
+with 4 % to spare. Of the eight, ref_p (the I_REF mirror) and peak_b reach I_PTAT in first order. By the
+architecture's argument the D1 and loop-output mirrors and the translinear input (d1_p, out_p, tl_g1) reach it
+in second order near the final state, and vcp and vcn are cascode gates, but every one of them must travel
+the whole way during a wake-up. Every node of offset_ref and the subtractor meets 0.6 us, and their rows are
+in the note Design failures of offset_ref and trim_subtractor.
+
+peak_b is the slowest node, at about five times the aim. Its 5.71 pF are Mp2 (4.06 pF), the start-up sense
+pair SuDn (1.29 pF) and wiring (0.36 pF), and Mp1 carries 65.1 nA at g_m / I_D = 29.8 V⁻¹. The architecture's
+estimate of 3.9 pF at 79 nA (about 1.6 us) left out the sense pair and the wiring. peak_a hangs on peak_b
+through R_p, and with R_p g = 0.79 the pair acts as one pole. With the table's C_a, C_b, g and R_p the
+slow root of s² C_a C_b R_p + s (C_a + C_b) + g = 0 gives 3.08 us, and the zero at R_p C_a (0.45 us) nearly
+cancels the fast root.
+
+We checked peak_b against a direct step (``scripts/time_constants.py --corner ss_cold --step peak_b
+--step-window 30e-6``, same commit): 1 nA stepped into peak_b in the running state, 50 us after enable, with
+reltol 1e-6. It moved peak_b by 0.488 mV, which gives g = 2.05 uS, and the first 5 % of the rise gives
+C = 5.22 pF. The response reached 63 % at 2.64 us, and an exponential fitted from 20 to 80 % gives 2.46 us,
+against 2.95 us for C_b / g and 3.08 us for the pair. The step is a response of the whole core, and we take
+the extra 6 % of g to come from the rest of its loop. The sense pair sits in deep triode (0.56 mV across each
+device at 2.1 nA, g_ds = 3.8 uS), so its channel nodes are held only through about 4 uS and probably follow
+the gate for the first few hundred nanoseconds, which would explain the lower first slope. We did not run a
+step without the pair to confirm this. Both ways put peak_b at four to five times the aim. A node outside
+any loop agrees more closely (diff_gate, in the subtractor's note).
+
+The table leaves out what does not settle in first order: the translinear tail loops (tl_n2 and tl_n4 with
+their 0.5 pF compensation), the start-up's own nodes, which are off in the running state, and the slewing of
+the wake-up itself. The cascode sources other than mp2_d (0.034 us) are left out as well, because they are
+small nodes on a cascode's g_m like mp2_d. The table was read at ss_cold alone and on the extraction alone,
+and no device was re-sized for it.
