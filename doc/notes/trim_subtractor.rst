@@ -99,3 +99,48 @@ Sizing
    sized for I_CC near 0.36 I_PTAT at 27 C, inside the broad optimum of 0.30 to 0.42 that the first-order
    calculation with the kit's tc1 and tc2 gives. The output mirror devices are L = 16 so that the mirror
    ratio holds at 125 C.
+
+Time constants of the wake-up
+-----------------------------
+
+These are the rows of offset_ref and the subtractor from the run that gave the core's table (``make
+time-constants`` at commit 72a6ce3, ss_cold, read 50 us after enable). The method and the core's rows are in
+Design failures of thermo_core, section Time constants of the wake-up. The upper node of a stacked diode moves
+with the lower one, so iptat counts in the ptat_gate row as well, ioff in off_gate and diff in diff_gate. The
+ibias row carries the core's ibias_ref wiring. ota_out closes the OTA's follower loop, so its g is the g_m of
+one input device, and its τ is that of the closed loop.
+
+============  ============  ======  ===========  ========  ========  ========
+Node          Driver        C (pF)  Wiring (fF)  g (uS)    I_D (nA)  τ (us)
+============  ============  ======  ===========  ========  ========  ========
+ota_out       IN_FB         0.504   3            1.124     101.4     0.45
+bias_cp       CASC_B2       0.103   2            0.320     40.1      0.32
+follow        MIR_D         0.348   2            3.508     265.5     0.099
+ibias         BIAS          0.322   103          4.113     209.3     0.078
+load          LOAD_D        0.178   0            2.364     99.7      0.075
+loop_a        LOOP_A        0.737   2            1.864     90.6      0.40
+bias_cpl      CASCL_D2      0.121   0            0.348     45.9      0.35
+bias_cp       CASCP_D       0.269   3            0.797     85.8      0.34
+gain          OUT_D         0.613   4            2.690     254.3     0.23
+diff_gate     DIFF_D_M      0.914   4            4.461     138.6     0.21
+loop_b        LOOP_C        0.382   2            2.052     90.6      0.19
+off_gate      OFF_D_M0/1    1.129   4            8.549     265.5     0.13
+ptat_gate     PTAT_D_M0/1   1.357   76           11.683    363.5     0.12
+diff          DIFF_D_C      0.257   4            4.521     138.6     0.057
+ioff          OFF_D_C       0.253   4            9.348     265.5     0.027
+iptat         PTAT_D_C      0.269   76           11.825    363.5     0.023
+============  ============  ======  ===========  ========  ========  ========
+
+The first five rows are offset_ref's and the rest the subtractor's. Every row meets 0.6 us, and the slowest
+are ota_out (0.45 us) and loop_a (0.40 us). Whether the two blocks settle within 2 us of the core is not shown
+by the table. The time constants from iptat to gain add up to 1.21 us, while the subtractor needed 7.75 us
+with an ideal core (Slow wake-up and surge, above). Most of its settling therefore lies in what the table
+leaves out: the slewing of offset_ref's OTA, the boost timer and the PTAT² loop's own node loop_fb, none of
+which settles in first order.
+
+We checked diff_gate against a direct step (``scripts/time_constants.py --corner ss_cold --step diff_gate
+--step-current 2e-9 --step-window 3e-6``, same commit), since it sits in no loop. 2 nA moved it by
+0.4455 mV, which gives g = 4.49 uS against 4.46 uS in the table. The response reached 63 % at 0.217 us against
+τ = 0.205 us, and a fit from 20 to 80 % gives 0.243 us. The first 5 % of the rise sees 0.753 pF of the
+0.914 pF, because diff joins only through DIFF_D_C (0.057 us), and this second pole is why the fit lies
+between τ and the sum of the two rows (0.26 us).
