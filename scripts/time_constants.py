@@ -311,7 +311,7 @@ def header(corner):
     lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
              ".param process_mc_factor=1", ".param mismatch_factor=1"]
     lines += [f".include {kit / name}" for name in files]
-    lines += [f".temp {temperature}", f".param vdd={vdd}"]
+    lines += [".option seed=1", f".temp {temperature}", f".param vdd={vdd}"]
     return lines
 
 
