@@ -214,8 +214,8 @@ def attached(row, circuits):
 
 
 def mos_capacitance(values, terminals):
-    """Self capacitance of the device's terminals that move together: the sum of their intrinsic capacitance
-    matrix, plus every overlap and junction with exactly one side among them."""
+    """Self capacitance of the device's terminals that move together, which is the sum of their intrinsic
+    capacitance matrix and every overlap and junction with exactly one side among them."""
     # ngspice gives the intrinsic matrix in the device's conducting frame, so a device reversed in the netlist
     # has its d and s entries swapped, while overlaps and junctions stay in the netlist's frame.
     swap = {"d": "s", "s": "d"} if values["vds"] < 0 else {}
@@ -272,7 +272,7 @@ def queries(circuits, rows=ROWS):
 
 
 def parse_values(text, wanted):
-    """{element: {parameter: value}} from the log's print lines; a missing query fails."""
+    """{element: {parameter: value}} from the log's print lines, failing on any query left unprinted."""
     found = {}
     for name, parameter, number in re.findall(rf"^@([\w.]+)\[(\w+)\] = ({NUMBER})\s*$", text, re.M):
         found.setdefault(name.lower(), {})[parameter.lower()] = float(number)
