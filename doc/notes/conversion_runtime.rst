@@ -161,3 +161,49 @@ The clock as events
    among forty others and are slower for that. The copy's event clock rose half a period later than the
    pulse (the bench's clock now rises at 26 ns, as the pulse did), and its eight-period time differs by
    0.008 %. No time reversal was printed in any of the runs.
+
+The extracted core in every front-end run
+   With the drawn core in the whole circuit, a front-end read took about one and a half times its time on
+   the schematic. Magic writes each unit of a split device as an instance of its own, and units with their
+   junctions drawn differently by name, so the extraction held 223 transistors where the schematic has 155
+   and its units a few more nets. Units that share all four nets, model, size and junction geometry carry
+   exactly the same current, so ``scripts/merge_parallel.py`` writes each such group as one instance with
+   ``m`` and ``mult`` equal to its count, and the whole-circuit configuration takes that netlist as the
+   core's extraction (``extracted`` of its cell). ``mult`` is what the kit's transistors divide their
+   mismatch draw by, so one merged instance gets the spread of the sum of its independent units. The wiring
+   capacitance stays as Magic wrote it. The extraction written by ``signoff extract`` has 223 transistors in
+   169 instances with the resistors, the merged one 131 transistors and 38 resistors.
+
+   The trim bench's read at the mid codes, tt and -10 C (23.48 us, one thread, ``rusage all``, netlists of
+   e74306a, the machine otherwise idle):
+
+   ==================================  =========  ========  ========  ==========  =======  =========
+   Core                                Equations  Accepted  Rejected  Iterations  CPU (s)  T8 (us)
+   ==================================  =========  ========  ========  ==========  =======  =========
+   extraction as Magic writes it       2316       3911      488       20566       44.7     10.0424
+   extraction, parallel units merged   1846       3860      468       20248       28.9     10.0431
+   as above, without its wiring        1846       3837                20065       24.6     10.0437
+   schematic                           1974       3931                21091       28.7     10.1427
+   ==================================  =========  ========  ========  ==========  =======  =========
+
+   The merged netlist is the same circuit, and the 0.007 % between the first two eight-period times is the
+   solver's path through different timepoints, 0.01 C at that read. The powerdown bench at tt read
+   4.7227 pA of core current on the one and 4.7226 pA on the other. The trim bench at tt (``signoff sim``
+   of 038b58f, once with the merged netlist and once with Magic's as it is) trimmed both to gain code 43
+   and offset code 38 and read error_max_degc = 0.555 on both. Their mid reads differ by 0.018 % at -10 C
+   and 0.023 % at 100 C, and the fitted dead time by 0.5 ns (5.08 against 4.54 ns), which moved the
+   predicted error from 0.222 to 0.183 C.
+
+Runs shared between benches
+   The trim and model benches trim the same part at each corner from the same 32 reads, the planted fault
+   trim_bits_reversed runs the model bench again at every corner with the same transistor reads, and
+   ``signoff`` asks the resolution bench for two supplies whose decks are the same (ss_cold against
+   ss_cold at 1.6 V, ff_hot against ff_hot at 1.95 V). The command benches run ngspice through
+   ``scripts/ngspice_run.py``, which keys each run by the text that ngspice reads: the deck with its comment
+   lines dropped, each include replaced by the key of the file it names. Inside one ``make test`` the
+   Makefile points ``FOSSE_SHARED_RUNS`` at an empty folder, and a run whose key was simulated already by
+   another bench copies that run's log and output files in place of simulating, under a lock per key, and
+   says so in its folder's ``shared_runs.txt`` and in the bench's line ``runs copied from another bench's
+   identical run``. Nothing is kept from one ``make test`` to the next, and a run outside ``make test``
+   simulates every deck. Since a shared run is the same deck on the same simulator, every figure is the
+   one that the bench's own run gives.
