@@ -10,8 +10,8 @@ GAIN_BITS = 7
 OFFSET_BITS = 6
 GAIN_MID = 64
 OFFSET_MID = 32
-GAIN_FIXED_UNITS = 127
-TYPICAL_GAIN_CODE = 54
+GAIN_FIXED_UNITS = 113
+TYPICAL_GAIN_CODE = 56
 WINDOW_FINE_US = 1638.4
 TRIM_TEMPERATURES = (-10.0, 100.0)
 # In a binary word each leg steps about four times the leg two bits below it. Mismatch moved the ratio of

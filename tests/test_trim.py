@@ -86,7 +86,7 @@ class ModelPart:
         return gain_code, offset_code, trim.worst(errors)
 
 
-def test_typical_part_sits_near_code_54():
+def test_typical_part_sits_near_the_typical_code():
     gain_code, offset_code, error = ModelPart().trimmed()
     assert abs(gain_code - TYPICAL_CODE) <= 1
     assert abs(offset_code - trim.OFFSET_MID) <= 1

@@ -77,12 +77,12 @@ XPUSH_2 push_mid loop_a vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=32 nf=32 ad=4.64 a
 XPUSH_3 push_mid loop_a vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=32 nf=32 ad=4.64 as=4.93 pd=41.28 ps=43.86 mult=1 m=1
 * I_PTAT copy cascode
 XPUSH_C diff bias_cp push_mid vdd sky130_fd_pr__pfet_01v8 L=1 W=32 nf=32 ad=4.64 as=4.93 pd=41.28 ps=43.86 mult=1 m=1
-* Subtraction node diode of 104 units, so that the tt part needs about 182 units of gain (code 55).
+* Subtraction node diode of 104 units, against which the tt part needs about 170 units of gain (code 57).
 XDIFF_D_M diff_gate diff_gate vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=104 nf=104 ad=15.08 as=15.37 pd=134.16 ps=136.74 mult=1 m=1
 XDIFF_D_C diff diff diff_gate vss sky130_fd_pr__nfet_01v8 L=0.5 W=26 nf=26 ad=3.77 as=4.06 pd=33.54 ps=36.12 mult=1 m=1
-* Fixed gain leg of 127 units, so the word reaches 0.70 to 1.40 of the tt part's gain in steps of 0.55 %.
-XGAIN_F_M gain_f_b diff_gate vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=127 nf=127 ad=18.56 as=18.56 pd=165.12 ps=165.12 mult=1 m=1
-XGAIN_F_C gain diff gain_f_b vss sky130_fd_pr__nfet_01v8 L=0.5 W=32 nf=32 ad=4.64 as=4.93 pd=41.28 ps=43.86 mult=1 m=1
+* Fixed gain leg of 113 units, so the word reaches 0.66 to 1.41 of the tt part's gain in steps of 0.59 %.
+XGAIN_F_M gain_f_b diff_gate vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=113 nf=113 ad=16.53 as=16.53 pd=147.06 ps=147.06 mult=1 m=1
+XGAIN_F_C gain diff gain_f_b vss sky130_fd_pr__nfet_01v8 L=0.5 W=28 nf=28 ad=4.06 as=4.35 pd=36.12 ps=38.7 mult=1 m=1
 * gain trim legs, binary
 XGAIN_0_M gain_0_b diff_gate vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 XGAIN_0_S gain_0_s tg0 gain_0_b vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
