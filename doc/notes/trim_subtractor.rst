@@ -89,13 +89,135 @@ Peaking output junction mended in the core
    The mp2_d junction of the core is now halved by drawing the peaking output as two fingers on a shared drain
    (``doc/notes/thermo_core.rst``). δ of I_OSC at ff_hot in the sweep bench is 0.99 % on the extracted core.
 
+Gain word at the fast end
+   With the 127-unit fixed leg the parts trimmed to gain codes 46 (tt), 94 (ss_cold) and 3 (ff_hot) in the
+   clean-clone sign-off run of 98d0fa2, on the core's schematic, so a part at ff_hot with 2 sigma of gain
+   mismatch fell off the word. Mid-code reads of the extracted core at 038b58f, at -10 and 100 C at each
+   corner, put the needs at about 170, 217 and 127 units of gain, three to four codes below that run. The
+   fixed leg is now 113 units with a 28-finger cascode (the diode's ratio of 4), and the diode stays at 104
+   units, so the subtraction node and the offset word are untouched. The trim bench then chose these codes
+   (``signoff sim signoff/fosse_thermo.toml trim --corner C --samples 0`` at 2573f41, without the five
+   mismatch samples of the tt row):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Gain code
+        - Offset code
+        - trim.error_max_degc
+      * - tt
+        - 57
+        - 38
+        - 0.555 C
+      * - ss_cold
+        - 103
+        - 32
+        - 0.454 C
+      * - ff_hot
+        - 14
+        - 43
+        - 0.947 C
+
+   The ff_hot part now has 14 codes below it and the ss_cold part 24 above it, against the 11 that three sigma
+   of gain mismatch takes.
+
+Gain steps that seemed not to add
+   Through the trim reads at ff_hot and 100 C, gain bits 0 and 1 stepped I_OSC by 0.0190 of the mid-code
+   current on top of the mid code and by 0.0176 on top of code 0, and the model built from steps at the mid
+   code read 10 counts high for the part at code 3 (see "Real-number model"). We read the steps as operating
+   points of the held-output circuit (``benches/include/held_output.spice``, ramp node at 0.25 V, offset
+   code 32) at ff_hot and 125 C, with reltol = 1e-6 so that two solutions can be subtracted. Each figure is
+   the step over the mid-code current of the same leaf.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Leaf
+        - Base code
+        - Bit 0
+        - Bit 1
+        - Bit 2
+        - Bits 0 and 1
+      * - 038b58f (127 units)
+        - 0
+        - 0.00606
+        - 0.01134
+        - 0.02253
+        - 0.01740
+      * -
+        - 64
+        - 0.00608
+        - 0.01137
+        - 0.02260
+        - 0.01745
+      * -
+        - 127
+        - 0.00610
+        - 0.01141
+        - 0.02268
+        - 0.01751
+      * - 2573f41 (113 units)
+        - 0
+        - 0.00654
+        - 0.01223
+        - 0.02431
+        - 0.01877
+      * -
+        - 64
+        - 0.00656
+        - 0.01226
+        - 0.02437
+        - 0.01882
+      * -
+        - 127
+        - 0.00658
+        - 0.01230
+        - 0.02446
+        - 0.01888
+
+   At DC the legs add to within 0.7 % over the whole word, not 8 %. Each leg's own current into the gain node
+   (6.36, 11.89 and 23.64 nA for bits 0 to 2) stays within 0.03 % whatever the rest of the word. The switches
+   and mirrors of the small legs keep their V_DS (0.44, 0.41 and 0.38 V), the diode does not see the gain
+   word at all, and an off leg leaks 23 pA. The 0.7 % that is left is the output mirror. Its input cascode
+   has only 58 to 75 mV across it at the bottom of the word, so the mirror's incremental ratio rises from
+   1.000 at code 0 to 1.003 at code 64 and 1.006 to 1.007 at code 127.
+
+   The 8 % came from the reads. A read is eight periods of a transient at the default reltol of 1e-3. At
+   ff_hot and 100 C (038b58f, reads of codes 0, 1, 2, 64, 65 and 66 built as the trim bench builds them) the
+   periods moved by 0.06 to 0.11 % when reltol went to 1e-4, unevenly from read to read, and by 0.01 % more at
+   1e-5. A bit 0 step is 0.6 % of the period, so it came out up to 7 % high. Steps of bits 0 and 1 from these
+   reads, taken as currents with a dead time of 9 ns, compare with the operating points as follows:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Read
+        - On code 0
+        - On code 64
+      * - Transient, reltol 1e-3 (as the trim bench reads)
+        - 0.01767
+        - 0.01830
+      * - Transient, reltol 1e-4
+        - 0.01748
+        - 0.01754
+      * - Operating point, 100 C
+        - 0.01749
+        - 0.01753
+
+   Rounding to counts adds up to one count to a bit 0 step of about 20 counts at the mid code, another 5 %. No
+   device was changed for this, and the model bench still takes the small legs' shares from these reads. The small legs do carry more than their units at 125 C
+   (bit 0 reads 1.16 units of the fixed leg, bit 2 4.33 units, against 1.03 and 4.07 at tt), because their
+   eight-finger cascodes hold a one-unit mirror at 0.44 V against the diode's 0.29 V. That is the same at
+   every code, and the trim reads it at both temperatures.
+
 Sizing
    I_OSC = G (I_PTAT + I_CC − O I_OFF), formed in units of the mirror fingers (W = 1, L = 0.5). The offset side
    mirrors I_OFF from a 203-unit diode into a fixed leg of 167 units and binary legs of 1 to 32 units, so
    O = (167 + code) / 203, which moves T0 by about 0.63 C a code. The gain side mirrors the subtraction node's
-   104-unit diode into a fixed leg of 127 units and binary legs of 1 to 64 units, so G = (127 + code) / 104.
-   The typical part needs about 182 units (code 55), and the word covers 0.70 to 1.40 of that in steps of
-   0.55 %. I_CC = I_PTAT² / I_X comes from a four-transistor loop of pfets (L = 1) with I_X a copy of I_OFF,
+   104-unit diode into a fixed leg of 113 units and binary legs of 1 to 64 units, so G = (113 + code) / 104.
+   The typical part needs about 170 units (code 57), and the word covers 0.66 to 1.41 of that in steps of
+   0.59 %. I_CC = I_PTAT² / I_X comes from a four-transistor loop of pfets (L = 1) with I_X a copy of I_OFF,
    sized for I_CC near 0.36 I_PTAT at 27 C, inside the broad optimum of 0.30 to 0.42 that the first-order
    calculation with the kit's tc1 and tc2 gives. The output mirror devices are L = 16 so that the mirror
    ratio holds at 125 C.
