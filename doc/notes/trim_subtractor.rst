@@ -211,6 +211,39 @@ Gain steps that seemed not to add
    eight-finger cascodes hold a one-unit mirror at 0.44 V against the diode's 0.29 V. That is the same at
    every code, and the trim reads it at both temperatures.
 
+   The model bench at ff_hot (``signoff sim signoff/fosse_thermo.toml model --corner ff_hot`` at 2573f41,
+   with ``FOSSE_SHARED_RUNS`` set so that its 32 trim reads were copied from the ff_hot trim run above) gave
+   model.agree_max_degc = 0.403 C, model.error_max_degc = 0.717 C and model.transistor_error_degc = 0.947 C.
+   The model trimmed itself to codes 13 and 42 against the transistors' 14 and 43. Read at the transistors'
+   codes it is still 11 counts high at 125 C (2478 against 2467) and 5 counts high at 27 C. Its gain leg shares
+   at 100 C come from the reads and sit above those of operating points at 100 C (leg step over the step of
+   leg 6, 2573f41), so the remaining error is in how the small legs are read and not in the leaf.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Gain bit
+        - Share from the reads
+        - Share from operating points
+      * - 0
+        - 0.0202
+        - 0.0182
+      * - 1
+        - 0.0359
+        - 0.0340
+      * - 2
+        - 0.0685
+        - 0.0676
+      * - 3
+        - 0.1300
+        - 0.1283
+      * - 4
+        - 0.2552
+        - 0.2530
+      * - 5
+        - 0.5058
+        - 0.5007
+
 Sizing
    I_OSC = G (I_PTAT + I_CC − O I_OFF), formed in units of the mirror fingers (W = 1, L = 0.5). The offset side
    mirrors I_OFF from a 203-unit diode into a fixed leg of 167 units and binary legs of 1 to 32 units, so
