@@ -1,6 +1,6 @@
 * fosse-thermo active supply current: the front end and the synthesised controller as kit cells
 * gear integration: trapezoidal rings on the ammeters of ideal sources
-.option method=gear klu
+.option method=gear klu trtol=1
 .include $ROOT/spice/thermo_afe.spice
 .include $ROOT/build/thermo_ctrl_cells.spice
 .include $ROOT/benches/include/afe_pins.spice
@@ -26,8 +26,18 @@ meas tran ctrl avg i(Vctrl) from=40u to=60u
 let afe_ua = -afe * 1e6
 let controller_ua = -ctrl * 1e6
 let idd_ua = afe_ua + controller_ua
-echo "afe_ua = $&afe_ua"
-echo "controller_ua = $&controller_ua"
-echo "idd_ua = $&idd_ua"
+
+* A controller that drops en_a after the wake-up, or an oscillator that stops, reads low, so the currents
+* are printed only for a conversion that runs through the window.
+meas tran en_a_low min v(en_a) from=6u to=60u
+meas tran osc_high max v(osc) from=40u to=60u
+meas tran osc_low min v(osc) from=40u to=60u
+if en_a_low < 0.8 | osc_high < 0.8 | osc_low > 0.8
+  echo "active: no conversion ran through the window (en_a down to $&en_a_low V, osc from $&osc_low to $&osc_high V), so no current is printed"
+else
+  echo "afe_ua = $&afe_ua"
+  echo "controller_ua = $&controller_ua"
+  echo "idd_ua = $&idd_ua"
+end
 .endc
 .end
