@@ -1,6 +1,6 @@
 * fosse-thermo active supply current: the front end and the synthesised controller as kit cells
 * gear integration: trapezoidal rings on the ammeters of ideal sources
-.option method=gear klu trtol=1
+.option method=gear klu
 .include $ROOT/spice/thermo_afe.spice
 .include $ROOT/build/thermo_ctrl_cells.spice
 .include $ROOT/benches/include/afe_pins.spice
