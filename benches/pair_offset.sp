@@ -22,7 +22,8 @@ let unit_count = 0
 foreach unit $d2_units
   let unit_count = unit_count + 1
 end
-let base = vector(unit_count)
+* one slot more than units, since ngspice does not index a vector of length one (the merged extraction's D2)
+let base = vector(unit_count + 1)
 
 * The kit's corners move every threshold through delvto, so the offset goes on top of each unit's own value,
 * which is read after the run without offset.

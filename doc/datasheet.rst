@@ -109,8 +109,8 @@ the spread of the kit's resistor and MIM capacitor, which the trim removes.
 
 .. figure:: datasheet/count.png
 
-   Fast-range count against temperature at mid trim codes, from the resolution bench in the signoff run
-   of commit 98d0fa2 in a clean clone (front end on the schematic, core with the wire loads of its layout).
+   Fast-range count against temperature at mid trim codes, from the resolution bench in the clean-clone run
+   of c8fbdbc (the core on its extraction, the other leaves on their schematics).
 
 Trim
 ----
@@ -156,10 +156,10 @@ document gives the part file's format and how the codes are chosen.
 Worked example
 ~~~~~~~~~~~~~~
 
-The trim bench runs the procedure on the front end at each corner. At tt, on the schematic with the core's
-layout wire loads, the mid codes counted 1292 at -10 C and 2489 at 100 C. The fit gave a dead time of
-8.12 ns and the codes trim_gain = 46 and trim_offset = 39, with a predicted worst error of 0.39 C. With those
-codes the part counted 2210 at 100 C against 2208.2 predicted, and the corrected search kept the same codes.
+The trim bench runs the procedure on the front end at each corner. At tt, on the core's extraction, the mid
+codes counted 1210 at -10 C and 2341 at 100 C. The fit gave a dead time of 8.89 ns and the codes
+trim_gain = 57 and trim_offset = 38, with a predicted worst error of 0.23 C. With those codes the part counted
+2210 at 100 C against 2210.7 predicted, and the corrected search kept the same codes.
 The trimmed part then read:
 
 .. list-table::
@@ -169,19 +169,18 @@ The trimmed part then read:
      - Fine-range count
      - Reads
    * - -40 C
-     - 819
-     - -40.02 C
+     - 818
+     - -40.12 C
    * - 27 C
      - 1490
      - 27.56 C
    * - 125 C
-     - 2459
-     - 125.14 C
+     - 2461
+     - 125.34 C
 
 For example, at 27 C the count of 1490 in 1638.4 us is 0.9094 MHz, and -40 C + 165 C · 0.4094 gives
-27.56 C. The worst error is 0.56 C, at 27 C. These figures come from the trim bench at tt in the signoff run
-of commit 98d0fa2 in a clean clone, and the earlier clean-clone run of 6268206 gave the same codes, dead time
-and error.
+27.56 C. The worst error is 0.56 C, at 27 C. These figures come from the trim bench at tt in the clean-clone
+run of c8fbdbc.
 
 Power-down and wake-up
 ----------------------
@@ -210,8 +209,8 @@ in on the ±1 % band, and the dashed line marks where I_OSC enters it for the la
 
 .. figure:: datasheet/wakeup.png
 
-   I_OSC over its final value after en_a rises at ss_cold, from the wake-up bench in the signoff run of
-   commit 98d0fa2 in a clean clone.
+   I_OSC over its final value after en_a rises at ss_cold, from the wake-up bench in the clean-clone run of
+   c8fbdbc.
 
 Electrical characteristics
 --------------------------
@@ -242,12 +241,14 @@ Every figure in the table comes from a transistor bench at the corners of the sp
      - 125 C
      - low
 
-The whole-circuit configuration simulates every leaf as its schematic, and the core's schematic carries the
-wire loads of its layout lumped to vss. With the extraction in its place, startup_1us at tt, the untrimmed
-spread and one seed of the trim with mismatch failed, so those rows are not met on the drawn core yet. The core's own configuration simulates its extraction. In the signoff run of commit 98d0fa2 in a clean
-clone it passed DRC, LVS (191 devices and 6 ports) and the start-up row core_start at every corner, with an
-area of 86,365 um². A row marked as an open item is listed in ``signoff/pending`` and is not signed off.
-Stretch rows are printed and gate nothing.
+The whole-circuit configuration simulates the core's extraction, with its parallel units merged, and the other
+leaves as their schematics, and the table below is from its clean-clone run of c8fbdbc. The view column is the
+label that signoff gives each row's netlist. In that run the core's own configuration passed DRC, LVS and
+the start-up row core_start at every corner on its extraction, with an area of 86,365 um². A row marked as an
+open item is listed in ``signoff/pending`` and is not signed off. The pair-offset rows come from ``signoff
+sim`` runs of the mended bench at each corner, and the active current has no figure, because the synthesised
+controller reset itself in that bench (``doc/notes/bench_fixes.rst``). Stretch rows are printed and gate
+nothing.
 
 .. include:: datasheet/electrical.rst
 
@@ -258,8 +259,8 @@ at ff_hot.
 
 .. figure:: datasheet/nonlinearity.png
 
-   Local slope of I_OSC against its average slope, from the sweep bench in the signoff run of commit 98d0fa2
-   in a clean clone (output held at 0.25 V, mid trim codes).
+   Local slope of I_OSC against its average slope, from the sweep bench in the clean-clone run of c8fbdbc
+   (output held at 0.25 V, mid trim codes).
 
 The model rows come from the real-number model (``model/thermo_model.sv``), which the model bench fits to
 the transistors at each corner. The model is trimmed by ``scripts/trim.py`` from its own counts, as a part
@@ -268,8 +269,8 @@ true temperature, with the limit of the model_error row drawn on both sides.
 
 .. figure:: datasheet/model_error.png
 
-   Error of the real-number model after the two-point trim, from the model bench in the signoff run of commit
-   98d0fa2 in a clean clone.
+   Error of the real-number model after the two-point trim, from the model bench in the clean-clone run of
+   c8fbdbc.
 
 Noise
 -----

@@ -283,8 +283,11 @@ The re-size that these findings call for is not in the landed circuit yet, so mo
      - The gain word puts ff_hot at code 3, and gain bits 0 and 1 step 0.0190 of the mid current on top of the
        mid code and 0.0176 on top of code 0, so the model reads 10 counts high at 125 C for that part.
      - moderate
-     - The word re-centred and the cause of the steps found. Not in the landed subtractor.
-     - The trim codes at every corner in the README, model_agreement at ff_hot (pending).
+     - The word re-centred on a fixed leg of 113 units. The steps add up within 0.7 % at DC on top of codes
+       0, 64 and 127, and the difference came from reads at the default tolerance
+       (``doc/notes/trim_subtractor.rst``).
+     - Trim codes 57, 103 and 14 at tt, ss_cold and ff_hot and model_agreement 0.40 C at ff_hot in the
+       clean-clone run of c8fbdbc. model_agreement at tt (0.60 C) and ss_cold (0.50 C) is pending.
    * - R9
      - The whole circuit ran the core's schematic with its wiring lumped to vss, so no whole-circuit row was
        judged on the extraction, and the active bench gave 24.0 uA on the extraction against 11.33 uA of the
@@ -292,8 +295,10 @@ The re-size that these findings call for is not in the landed circuit yet, so mo
      - moderate
      - thermo_core's layout key in the whole-circuit configuration, and the lumped wire loads, their script
        and its test removed.
-     - Every whole-circuit row on the extracted core in the clean-clone run. The active bench's split is in
-       ``doc/notes/thermo_core_layout.rst``.
+     - Every whole-circuit row on the extracted core in the clean-clone run. The rise came from the
+       synthesised controller resetting itself in the active bench, an event of the solver, and the bench
+       now prints no current for a run without a whole conversion in its window (``doc/notes/bench_fixes.rst``,
+       active_current pending).
    * - P6
      - Sized to g_m/I_D of 7 at their unit currents, the D1, D2 and loop-output mirrors would need L of 30 to
        130 um and get slower.
@@ -315,8 +320,10 @@ The re-size that these findings call for is not in the landed circuit yet, so mo
    * - P9
      - Even a core that costs nothing removes at most half of the front-end reads' 190 CPU-minutes.
      - serious
-     - CI time sought in the read chains.
-     - The clean-clone run's CPU per bench in the README; cpu_budget stays pending with its figure.
+     - CI time sought in the read chains: the core's parallel units merged in its extraction, and runs of
+       identical decks shared between benches.
+     - The clean-clone run's CPU per bench in the README (541 CPU-minutes for c8fbdbc); cpu_budget stays
+       pending with its figure.
    * - P10
      - pfet_01v8 needs about 1.06 V of V_SG at ss_cold, which leaves no room below a core mirror at 1.6 V.
      - moderate

@@ -35,10 +35,15 @@ def subcircuit(text, name):
 
 
 def d2_units(text):
-    """Names of the sky130_fd_pr__nfet_01v8 devices with drain d2_c and gate rb_top, in the core."""
-    return [words[0] for words in map(str.split, subcircuit(text, "thermo_core"))
-            if len(words) > 5 and words[0][0] in "Xx" and words[1:3] == ["d2_c", "rb_top"]
-            and words[5] == "sky130_fd_pr__nfet_01v8"]
+    """Names and multipliers of the sky130_fd_pr__nfet_01v8 devices with drain d2_c and gate rb_top, in the
+    core. The merged extraction holds the units as one instance with m equal to their count."""
+    found = []
+    for words in map(str.split, subcircuit(text, "thermo_core")):
+        if len(words) > 5 and words[0][0] in "Xx" and words[1:3] == ["d2_c", "rb_top"] \
+                and words[5] == "sky130_fd_pr__nfet_01v8":
+            multipliers = [word.split("=", 1)[1] for word in words[6:] if word.lower().startswith("m=")]
+            found.append((words[0], int(multipliers[0]) if multipliers else 1))
+    return found
 
 
 def leaf_units():
@@ -49,7 +54,7 @@ def leaf_units():
 
 
 def run(work, header, netlist, units):
-    names = " ".join(f"m.xcore.{unit.lower()}.msky130_fd_pr__nfet_01v8" for unit in units)
+    names = " ".join(f"m.xcore.{unit.lower()}.msky130_fd_pr__nfet_01v8" for unit, _ in units)
     title, _, body = DECK.read_text().partition("\n")
     deck = work / "pair_offset_run.sp"
     deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n.control\nset d2_units = ( {names} )\n.endc\n{body}")
@@ -70,8 +75,9 @@ def main():
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
         units = d2_units(netlist.read_text(errors="replace"))
         expected = leaf_units()
-        if len(units) != expected:
-            raise BenchError(f"found {len(units)} D2 units in {netlist}, the leaf has {expected}")
+        count = sum(multiplier for _, multiplier in units)
+        if count != expected:
+            raise BenchError(f"found {count} D2 units in {netlist}, the leaf has {expected}")
         values = run(work, os.environ["SIGNOFF_HEADER"], netlist, units)
     except (BenchError, KeyError, OSError) as error:
         sys.exit(f"pair-offset bench: {error}")

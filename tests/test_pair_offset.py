@@ -14,15 +14,19 @@ def units(name):
 
 
 def test_schematic_units_by_name_order():
-    assert units("core_schematic.spice") == ["XD2_0", "XD2_1", "XD2_2", "XD2_3", "XD2_4"]
+    assert units("core_schematic.spice") == [(f"XD2_{index}", 1) for index in range(5)]
 
 
 def test_extracted_units_found_by_their_nets():
-    assert units("core_extracted.spice") == ["X49", "X100", "X114", "X193", "X233"]
+    assert units("core_extracted.spice") == [(name, 1) for name in ("X49", "X100", "X114", "X193", "X233")]
+
+
+def test_merged_units_counted_by_their_multiplier():
+    assert units("core_merged.spice") == [("X49", 5)]
 
 
 def test_unit_off_its_net_is_missing():
-    assert units("core_unit_open.spice") == ["X49", "X100", "X193", "X233"]
+    assert units("core_unit_open.spice") == [(name, 1) for name in ("X49", "X100", "X193", "X233")]
     assert len(units("core_unit_open.spice")) != pair_offset_bench.leaf_units()
 
 

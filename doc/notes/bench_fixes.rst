@@ -119,3 +119,36 @@ Pair offset on top of the corner's threshold shift
    ``@$unit[delvto]`` in a foreach loop as something else (4 uV for every unit), so the deck writes
    ``@{$unit}[delvto]``. In ``signoff sim`` of the pair_offset bench on eb5c240's circuit (core schematic with
    its wire loads) the rows read 1.88 % and 18.4 us at ss_cold and 0.16 % and 15.6 us at ff_hot.
+
+Controller resets in the active bench
+   The active bench is the one deck with the synthesised controller as kit cells, and in it the controller
+   reset itself. With the core's merged extraction at tt, en_a fell at 6.876 us, 1.65 us into the wake-up,
+   and rose again 2.5 clock cycles later. The two flops of the reset synchroniser and the state flop that
+   drives en_a fell together at that instant, while en stayed at 1.79997 V and the synchroniser's D input was
+   tied high, so no input of the controller asked for it. The state machine then ran through IDLE into a
+   new wake-up, and at 31.2 us it dropped en_a for good. The bench averaged 0.9 nA of front-end current over
+   40 to 60 us and printed 7.08 uA in all, which met the row (CI check run of 038b58f). The same deck with
+   Magic's unmerged extraction reset the controller at 32.8 us instead, a wake-up burst of the front end then
+   fell into the 40 to 60 us window, and that is the likely source of the 24.0 uA that the run of 9145fac
+   read (front end 16.1 uA against 11.33 uA alone). Both decks were 35 us copies of the active bench's run
+   folder with en, en_a, the synchroniser and the state saved.
+
+   The reset is an event of the solver, not of the circuit: a flop whose inputs do not change cannot fall.
+   A tighter step does not cure it. The same 35 us copy with trtol = 1 took 47 CPU-minutes against 26 and
+   reset the controller eight times, first at 8.57 us.
+   The kit's cell netlists give no junction areas, so the latches' inner nodes carry only gate capacitance,
+   and a step that ngspice cuts at a clock edge can land such a latch on its other state. The bench now
+   checks that en_a stays high from 6 us to the end of the window and that the oscillator swings across
+   0.8 V in it, and prints no current otherwise, so such a run gives no figure instead of a low one. What is
+   not tried yet is a small shunt capacitance on every node (``cshunt``) or junction areas for the kit cells'
+   devices, either of which gives the latches' inner nodes a capacitance of their own.
+
+Pair offset on the merged extraction
+   The pair-offset bench finds the D2 units by their nets and checks that it finds as many as the leaf holds.
+   In the merged extraction the five units are one instance with m = 5, so the bench stopped in the clean-clone
+   run of c8fbdbc with "found 1 D2 units". It now counts each instance by its multiplier, and the deck keeps one
+   spare slot in its vector of threshold shifts, because ngspice does not index a vector of length one. An
+   offset added to the merged instance moves all five units together, which is the offset of the pair. In
+   ``signoff sim`` of the mended bench at each corner the rows read 0.98 % and 13.80 us at tt, 1.93 % and
+   20.74 us at ss_cold, and 0.18 % and 16.20 us at ff_hot, as the unmerged extraction did in the run of
+   c9f695b (0.98 %, 1.93 % and 0.18 %, 13.8, 20.8 and 16.2 us).

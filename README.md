@@ -24,49 +24,52 @@ subtractor straightens it and applies the trim, and a relaxation oscillator turn
 
 ## Results
 
-Every whole-circuit bench in `signoff/fosse_thermo.toml` now simulates the core's extraction. The figures below
-come from two clean-clone runs of `.ci/run` (empty HOME, ../shared beside it, 8 cores), read from their run
-folders. The run of c9f695b, this configuration, shared the machine with block runs of other work and was
-stopped before its trim, resolution, model and fine-conversion benches and its faults
-had finished, so those rows are given from the run of 9145fac, which simulated the same circuit and benches
-with the same layout key (it lacked the pair-offset bench's threshold fix, the new name of the conversion decks'
-untrimmed reading and a refactor of the model bench that left its figures unchanged). Nothing is signed off while rows stand in `signoff/pending`.
+Every whole-circuit bench in `signoff/fosse_thermo.toml` simulates the core's extraction, with its parallel
+units merged. The figures below come from one clean-clone run of `.ci/run` of c8fbdbc (empty HOME,
+../shared beside it, 8 cores), read from its run folders. `signoff run signoff/fosse_thermo.toml` ended
+SIGNOFF FAIL there, because the pair-offset bench found the merged D2 units as one instance and stopped, and
+the active bench printed no figure (below). The bench fix was then run alone at each corner with
+`signoff sim` (rows marked so). Nothing is signed off while rows stand in `signoff/pending`.
 
-`signoff run signoff/thermo_core.toml` ended SIGNOFF PASS in the run of c9f695b: Magic's and KLayout's DRC
-with zero errors, LVS matched, the planted fault mirror_unit_open caught by LVS, and core_start met on the
-extraction at every corner.
+`signoff run signoff/thermo_core.toml` ended SIGNOFF PASS in that run: Magic's and KLayout's DRC with zero
+errors, LVS matched, the planted fault mirror_unit_open caught by LVS, and core_start met on the extraction
+at every corner. The planted faults startup_open, window_off_by_one and trim_bits_reversed were caught.
 
-| Row (extracted core) | Limit | tt | ss_cold | ff_hot | Run |
-|---|---|---|---|---|---|
-| model_error (model) | 2.5 C | met | met | met | 9145fac |
-| model_agreement (model against transistors) | 0.5 C | 0.30 C | **0.91 C** | **1.21 C** | 9145fac |
-| trim_error | 2.5 C | 0.56 C | 0.76 C | 1.85 C | 9145fac |
-| trim_error_mismatch (own, 5 seeds at tt) | 2.5 C | **seed 4 refused** | | | 9145fac |
-| resolution_fast, resolution_fine, monotonic | 1 C, 0.25 C, 1 count | met | met | met | 9145fac |
-| conversion_time | 450 us | 435.4 us | 435.4 us | | c9f695b |
-| conversion (count against own periods) | 2 counts | 0.24 | 0.03 | 0.44 | c9f695b |
-| nonlinearity δ of I_OSC | 2 % | 0.73 % | 0.84 % | 0.94 % | c9f695b |
-| supply_shift | 1 C | 0.63 C | 0.55 C | 0.85 C | c9f695b |
-| wakeup | 10 us | | **26.3 us** | | c9f695b |
-| startup_1us, startup_1ms | 1 | **0**, 1 | 1, 1 | 1, 1 | c9f695b |
-| untrimmed_spread (σ/mean, 30 samples) | 2 % | **2.29 %** | | | c9f695b |
-| active_current (front end 16.1, controller 7.9 uA) | 25 uA | 24.0 uA | | | signoff sim, same netlists |
-| powerdown_current | 100 nA | | | 14.4 nA | c9f695b |
-| stability (phase margin), charged_enable_edges | 45 deg, 5 edges | 75.5 deg, 10 | 73.8 deg, 9 | 79.7 deg, 11 | c9f695b |
-| pair_offset_shift (own) | 5 % | 0.98 % | 1.93 % | 0.18 % | c9f695b |
-| pair_offset_settle (own) | 20 us | 13.8 us | **20.8 us** | 16.2 us | c9f695b |
-| logic_bench, logic_reset | 0 | 0, 0 | | | c9f695b |
-| flow_violations, setup and hold slack | 0, ≥ 0 ns, ≥ 0 ns | 0, 76.7 ns, 0.135 ns | | | c9f695b |
+| Row (extracted core) | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| model_error (model) | 2.5 C | 0.65 C | 0.95 C | 0.72 C |
+| model_agreement (model against transistors) | 0.5 C | **0.60 C** | **0.50 C** | 0.40 C |
+| trim_error (gain and offset codes) | 2.5 C | 0.56 C (57, 38) | 0.45 C (103, 32) | 0.95 C (14, 43) |
+| trim_error_mismatch (own, 5 seeds at tt) | 2.5 C | **seed 2 refused**, others 0.28 to 0.56 C | | |
+| resolution_fast, resolution_fine | 1 C, 0.25 C | 0.41, 0.10 C | 0.51, 0.13 C | 0.30, 0.07 C |
+| monotonic (least step, 1.6 and 1.95 V) | 1 count | 12.6, 12.5 | 9.8, 9.9 | 16.4, 16.7 |
+| conversion_time | 450 us | 435.4 us | 435.4 us | 435.4 us |
+| conversion (count against own periods) | 2 counts | 0.55 | 0.23 | 0.50 |
+| conversion_fine | 2 counts | 0.17 | | |
+| nonlinearity δ of I_OSC | 2 % | 0.74 % | 0.83 % | 0.97 % |
+| supply_shift | 1 C | 0.63 C | 0.55 C | 0.86 C |
+| wakeup | 10 us | | **26.3 us** | |
+| startup_1us, startup_1ms | 1 | **0**, 1 | 1, 1 | 1, 1 |
+| untrimmed_spread (σ/mean, 30 samples) | 2 % | 1.98 % | | |
+| active_current | 25 uA | **no figure** | | |
+| powerdown_current | 100 nA | | | 14.3 nA |
+| stability (phase margin), charged_enable_edges | 45 deg, 5 edges | 75.5 deg, 10 | 73.8 deg, 9 | 79.7 deg, 11 |
+| pair_offset_shift, pair_offset_settle (own, `signoff sim`) | 5 %, 20 us | 0.98 %, 13.8 us | 1.93 %, **20.7 us** | 0.18 %, 16.2 us |
+| logic_bench, logic_reset | 0 | 0, 0 | | |
+| flow (violations, setup and hold slack) | 0, ≥ 0 | 0, 76.7 ns, 0.135 ns | | |
 
-The rows in bold are missed and stand in `signoff/pending` with both their extracted and schematic figures.
-On the core's schematic with its wiring lumped to vss (clean-clone run of 98d0fa2) startup_1us,
-untrimmed_spread (1.42 %) and trim_error_mismatch (worst 1.03 C) were met. The pair-offset bench used to set
-each D2 unit's threshold shift outright and so erased the kit's own shift at the ss and ff corners (about
-17 mV), which made the 37.4 us and 22.5 us of pair_offset_settle in earlier runs (`doc/notes/bench_fixes.rst`).
-The active current on the extraction is 24.0 uA in the active bench, while the front end alone draws 11.33 uA
-on the extraction against 11.24 uA on the schematic, and 11.38 uA beside the synthesised controller when the
-leaves are placed without the thermo_afe level (`doc/notes/thermo_core_layout.rst`); the rise is not
-explained yet.
+The rows in bold are missed and stand in `signoff/pending`. untrimmed_spread is met at 1.98 % on signoff's
+seed, but with no margin: over seeds 1, 101 and 202 the extraction gave 2.29, 1.89 and 1.73 % before the
+merge. startup_1us at tt read 516.96 nA 20 us after the 1 us ramp against 508.56 nA at the end, 1.65 % high.
+In the active bench the synthesised controller, simulated as kit cells, reset itself 1.65 us into the
+wake-up with no input asking for it, which is an event of the solver in its latches. The bench now prints
+its currents only for a conversion that runs through the window, so the row has no figure instead of a low
+one (`doc/notes/bench_fixes.rst`). The 24.0 uA of earlier runs most likely came from such a reset, which
+put a wake-up burst of the front end into the window.
+
+The gain word was re-centred on a fixed leg of 113 units, so the trim codes moved from 46, 94 and 3 to 57,
+103 and 14, and model_agreement at ff_hot went from 1.21 to 0.40 C. The steps that seemed not to add up
+came from the reads at the default tolerance, not from the legs (`doc/notes/trim_subtractor.rst`).
 
 A re-size of the core for the wake-up (the I_REF family in strong inversion, a DC start-up) reached 11.1 us at
 ss_cold and 1.59 % of spread over 90 samples in block runs on its schematic, but its layout was not redrawn in
@@ -75,18 +78,23 @@ is in `doc/notes/mismatch_budget.rst`.
 
 ### CI time
 
-The budgets are 60 minutes of wall time on 8 cores and 150 CPU-minutes for `make test`. The clean-clone run of
-9145fac, with the extracted core in the whole circuit as now, took 4335 s and 521 CPU-minutes, over both, so
-cpu_budget stands in `signoff/pending`. The run of c9f695b shared the machine with block runs for its first
-20 minutes and was stopped before it finished, so it gives no time. On the loaded schematic (98d0fa2) the
-run took 3111 s and 342 CPU-minutes: resolution 76, trim 69, model 45, conversion 33, the fault
-trim_bits_reversed 29, conversion_fine 27, active 27, supply 14, startup 5 and its fault 5, flow 3, and 3 or
-less for every other bench. The CPU is the user and system time of every process of the run, read from /proc
-every 5 s.
+The budgets are 60 minutes of wall time on 8 cores and 150 CPU-minutes for `make test`, and both are missed,
+so cpu_budget stands in `signoff/pending`. The clean-clone run of c8fbdbc took 4359 s and 541 CPU-minutes
+(user and system time of `.ci/run`): resolution 128, trim 99, model 83, conversion_fine 61, conversion 61,
+active 41, supply 22, flow 7, mismatch 7, sweep 6, startup 4, core_start 4, the fault startup_open 4, and 3
+or less for every other bench. The fault trim_bits_reversed took 0.1, since all of its transistor reads were
+copies of the model bench's. The CPU per bench is the user and system time of every process of the run,
+sampled from /proc every second and summed by run folder. A CI run of an earlier commit with the same
+extracted core did not finish within CI's 120 minutes, so on a machine slower than this one `make test` can
+run past CI's limit.
 
-What brought the run down from the earlier ones (`doc/notes/conversion_runtime.rst`,
-`doc/notes/bench_fixes.rst`):
+On this machine, with all eight cores busy, a front-end read costs about one and a half times its CPU on an
+idle machine, so the per-bench figures are of a loaded run. What brought the run down from the earlier ones
+(`doc/notes/conversion_runtime.rst`, `doc/notes/bench_fixes.rst`):
 
+- The core's extraction with its parallel units merged, 28.9 s of CPU for a trim read at tt against 44.7 s
+  for Magic's netlist as written (idle machine), with the same figures.
+- Runs of identical decks shared between the benches of one `make test`.
 - Every front-end read starts Newton from an operating point of its own corner and a nearby temperature, so
   none takes the 60 us transient operating point.
 - The controller's clock is a digital node made by XSPICE's `d_osc`, so its edges no longer cut the analog
@@ -96,9 +104,9 @@ What brought the run down from the earlier ones (`doc/notes/conversion_runtime.r
 - The trim, resolution and model runs, chains of short reads, run at nice 10, so that the single long runs are
   not starved by them.
 
-The longest single run is the fine conversion, 1690 us of whole-circuit transistor simulation. The extracted
-core has 247 devices and 1088 capacitors against 191 devices in its schematic, and made the whole-circuit decks
-about 1.37 times slower.
+The longest single runs are the fast and fine conversions, 435 and 1690 us of whole-circuit transistor
+simulation. The chains of reads (eight trims of 33 reads, nine resolution runs of 34 reads, three model
+benches) set the end of the run, since they run at nice 10 until the single runs are done.
 
 ## Building and testing
 
@@ -114,8 +122,11 @@ The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed o
 everything that failed stands in `signoff/pending`, which lists every row, cell and fault that is not met or
 not built yet. `make test` lets signoff start forty runs at once (`SIGNOFF_JOBS`) and lets the kernel share the
 cores among them, because signoff starts its runs in the order of the rows and the longest ones come late in
-that order. The two configurations run side by side, and their logs are printed when both are done. One bench
-at one corner runs as `signoff sim signoff/fosse_thermo.toml BENCH --corner tt`.
+that order. The two configurations run side by side, and their logs are printed when both are done. Inside
+one `make test` the command benches share runs of identical decks (the trim's reads in the trim and model
+benches and in the fault trim_bits_reversed, and the resolution runs that two supply corners ask for with the
+same deck) through `scripts/ngspice_run.py`, keyed by the text that ngspice reads. The store is emptied
+before each `make test`. One bench at one corner runs as `signoff sim signoff/fosse_thermo.toml BENCH --corner tt`.
 
 ## Design
 
@@ -135,7 +146,14 @@ picture in `doc/thermo_core_layout.png`). The D1/D2 pair and its sink are equal 
 centroid, the mirrors and the peaking pair are common-centroid arrays with dummies, and R_b and R_p are 13 and
 20 equal res_high_po segments interleaved in one block. `signoff/thermo_core.toml` holds its DRC, LVS, the
 planted fault mirror_unit_open and the start-up row core_start on the extraction. thermo_core has its layout
-key in `signoff/fosse_thermo.toml` as well, so every whole-circuit bench simulates the extracted core.
+key in `signoff/fosse_thermo.toml` as well, so every whole-circuit bench simulates the extracted core. There it
+takes Magic's extraction, as `signoff extract` writes it, with the units that share all four nets, size and
+junctions merged into one instance by `scripts/merge_parallel.py` (131 transistor instances in place of 223,
+the same circuit and wiring), which takes about a third off every front-end run.
+
+`make time-constants` (not part of CI) reads the capacitance, the driving conductance and the time constant of
+every first-order node from enable to I_OSC at ss_cold and 1.6 V (`doc/notes/thermo_core.rst`, section Time
+constants of the wake-up).
 
 `make mismatch-budget` (not part of CI) moves the threshold of each device of the core, offset_ref and the
 subtractor alone by its own sigma and reads I_PTAT at 27 C and I_OSC at -40 C; the table and its agreement with
