@@ -5,10 +5,12 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).parent))
+import ngspice_run  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -192,14 +194,10 @@ def total(rows):
 def run_deck(work, name, text):
     path = work / f"{name}.sp"
     path.write_text(text)
-    log = work / f"{name}.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=work, stdout=handle, stderr=subprocess.STDOUT,
-                                env=os.environ | {"ROOT": str(ROOT)})
-    output = log.read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*Error", output, re.M | re.I):
-        raise BudgetError(f"ngspice failed; see {log}")
-    return output
+    try:
+        return ngspice_run.run(path, work, os.environ | {"ROOT": str(ROOT)})
+    except ngspice_run.BenchError as error:
+        raise BudgetError(str(error)) from error
 
 
 def settle(work, read, text):
