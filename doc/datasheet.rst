@@ -118,7 +118,7 @@ Trim
 Every part is trimmed at -10 C and 100 C, close to the two Chebyshev points of the range, so that its count
 follows the nominal line f = 0.5 MHz + (T + 40 C) · 1 MHz / 165 C. The gain word scales the whole
 subtracted current, which sets the slope. The offset word moves the temperature at which that current is
-zero, by about 0.63 C a code.
+zero, by about 0.75 C a code in a trimmed part.
 
 .. list-table::
    :header-rows: 1
@@ -131,13 +131,18 @@ zero, by about 0.63 C a code.
    * - trim_gain
      - 7
      - 64
-     - 0.70 to 1.40 of the tt part's gain
-     - 0.55 %
+     - 0.66 to 1.41 of the tt part's gain, which sits near code 57
+     - 0.59 % of that gain
    * - trim_offset
      - 6
      - 32
-     - about ±20 C of the zero
-     - 0.63 C
+     - codes 0 to 63 span about 47 C of the zero
+     - about 0.75 C
+
+The offset step is a code's current, I_OFF/203 times the gain, over the slope of a trimmed I_OSC. I_OFF goes
+as 1/R(T) and falls with temperature while that slope rises, so the step is a little larger at the cold end
+than at the hot end. Both offset figures come from the sizing of the words and the tt trim of the clean-clone
+run of c8fbdbc, not from a run of the offset word itself; the Trim procedure gives the derivation.
 
 The procedure, in short:
 
@@ -252,10 +257,18 @@ nothing.
 
 .. include:: datasheet/electrical.rst
 
+untrimmed_spread is the σ/mean of the core's I_PTAT at 27 C. The untrimmed I_OSC spreads several times more:
+the mismatch budget puts it at 14.1 % σ/mean at the mid codes and -40 C, against 1.72 % for I_PTAT at 27 C, on
+the schematic of 8a2ba05 (``doc/notes/mismatch_budget.rst``). The offset word reaches about ±1.7 sigma of that
+spread, so not every untrimmed part can be trimmed (trim_error_mismatch, an open item).
+
 The nonlinearity δ of I_OSC is the mean of \|local slope / average slope − 1\| over the 5 C steps from -40
 to 125 C. The plot shows each step's term. At ff_hot the local slope rises steeply above 100 C, which is
 the hot-end upturn of I_OSC. The two-point trim cannot remove it, and it sets most of the error after trim
-at ff_hot.
+at ff_hot. How much of it is left at 125 C depends on which of several nearly equal code pairs the trim
+procedure picks from a part's counts: the trim_error figure at ff_hot holds for the codes of the run above
+(14 and 43), neighbouring codes leave a larger error at 125 C, and trim_error_stretch at ff_hot is not met by
+every trim.
 
 .. figure:: datasheet/nonlinearity.png
 

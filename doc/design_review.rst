@@ -334,3 +334,22 @@ A bench fault was found on the way. The pair-offset bench set every D2 unit's de
 kit's own corner shift of the threshold (+17.0 mV at ss, -17.0 mV at ff for that size), so at ss_cold and
 ff_hot it held the pair about 17 mV apart in every run. That made the 37.4 us and 22.5 us of
 pair_offset_settle. The bench now adds its offset to each unit's own value (``doc/notes/bench_fixes.rst``).
+
+Review of the documents
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - trim_error at ff_hot was given for one code pair, the spread row without its current, 11.33 uA as the
+       active current, and the offset step of another condition.
+     - moderate
+     - Corrected where each stands.
+     - No new run.

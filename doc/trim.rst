@@ -7,7 +7,7 @@ Every part is trimmed at two temperatures so that its count follows the nominal 
 
 which reads back as T = -40 C + 165 C · (count / W − 0.5 MHz) / 1 MHz, with W = 1638.4 us in the fine range.
 The gain word scales the whole subtracted current, so it sets the slope. The offset word moves the zero of
-that current, T0, by about 0.63 C a code.
+that current, T0, by about 0.75 C a code in a trimmed part.
 
 .. list-table::
    :header-rows: 1
@@ -20,19 +20,30 @@ that current, T0, by about 0.63 C a code.
    * - trim_gain
      - 7
      - 64
-     - 0.70 to 1.40 of the tt part's gain, which sits near code 54
-     - 0.55 %
+     - 0.66 to 1.41 of the tt part's gain, which sits near code 57
+     - 0.59 % of that gain
    * - trim_offset
      - 6
      - 32
-     - T0 moved by about ±20 C
-     - 0.63 C
+     - codes 0 to 63 move T0 over about 47 C
+     - about 0.75 C
 
-The gain word has a fixed leg of 127 units beside its binary legs of 1 to 64 units, after a subtraction diode
-of 104 units. Relative to the tt part, the ff_hot part needs 0.75 of the gain and the ss_cold part 1.27, and
-three sigma of mismatch adds 6 % either way, so the word must reach 0.70 to 1.35. The tt part needs about 182
-units (code 54), and the word reaches 127/182 = 0.70 and 254/182 = 1.40 of that. The ff_hot end has no
-margin beyond three sigma.
+The gain word has a fixed leg of 113 units beside its binary legs of 1 to 64 units, after a subtraction diode
+of 104 units. Relative to the tt part, the ff_hot part needs about 0.75 of the gain and the ss_cold part 1.27,
+and three sigma of mismatch adds 6 % either way, so the word must reach 0.70 to 1.35. The tt part needs about
+170 units (code 57), and the word reaches 113/170 = 0.66 and 240/170 = 1.41 of that, in steps of 1/170. In the
+clean-clone run of c8fbdbc the trim bench chose gain codes 57, 103 and 14 at tt, ss_cold and ff_hot, so the
+ff_hot part has 14 codes below it and the ss_cold part 24 above it, against the 11 that three sigma of gain
+mismatch takes.
+
+The offset word mirrors I_OFF from a 203-unit diode into a fixed leg of 167 units and binary legs of 1 to 32
+units. A code moves I_OSC by I_OFF/203 times the gain, (113 + gain code)/104, about 2.3 nA for the tt part
+(gain code 57 and I_OFF of about 285 nA at 27 C), and a trimmed I_OSC rises by about 3.1 nA a degree at 27 C
+(1 pF·0.5 V along the nominal line, with the tt part's dead time of 8.89 ns), so a code moves the reading by
+about 0.75 C and codes 0 to 63 span about 47 C. I_OFF goes as 1/R(T) and falls with temperature while the
+slope rises, so the step is a little larger at the cold end than at the hot end. These figures come from the
+sizing of the words and the tt trim of the clean-clone run of c8fbdbc, not from a run of the offset word
+itself.
 
 Trim temperatures
 -----------------

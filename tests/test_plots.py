@@ -139,6 +139,29 @@ def test_status_of_each_kind_of_row():
     assert lines["shift"][-1] == "not measured"
 
 
+@pytest.mark.parametrize("reason, unit, expected", [
+    ("no figure; 11.33 uA for the front end alone, without the controller", "uA", "11.33 uA for the front end alone"),
+    ("24.0 uA (for the whole circuit)", "uA", "24.0 uA"),
+    ("28.1 us at ss_cold against 10 us", "us", "28.1 us"),
+])
+def test_pending_figure_keeps_what_it_covers(reason, unit, expected):
+    assert plots.pending_figure(reason, unit) == expected
+
+
+def test_spread_row_names_its_current():
+    row = {"name": "untrimmed_spread", "statistic": "sigma/mean", "samples": 30, "max": 0.02}
+    assert plots.limit_text(row) == "≤ 0.02 (sigma/mean of the core's I_PTAT at 27 C, 30 samples)"
+
+
+def test_note_marks_its_corner_and_stands_under_the_table():
+    rows = [{"name": "trim_error", "figure": "trim.error_max_degc", "max": 2.5, "unit": "C"}]
+    values = {"trim_error": [(0.5, "tt", "tt", "layout"), (0.9, "ff_hot", "ff_hot", "layout")]}
+    line = plots.table_rows(rows, values, {})[0]
+    assert line[2:5] == ["0.5 C", "", "0.9 C [#note1]_"]
+    text = plots.electrical_rst(rows, values, {}, "a test run")
+    assert text.count(".. [#note1] At ff_hot") == 1
+
+
 def test_pending_rows_of_other_configurations_are_ignored():
     pending = plots.read_pending(CASES / "plots_pending")
     assert sorted(pending) == ["model_error", "settle", "wakeup"]

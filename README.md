@@ -39,7 +39,7 @@ at every corner. The planted faults startup_open, window_off_by_one and trim_bit
 |---|---|---|---|---|
 | model_error (model) | 2.5 C | 0.65 C | 0.95 C | 0.72 C |
 | model_agreement (model against transistors) | 0.5 C | **0.60 C** | **0.50 C** | 0.40 C |
-| trim_error (gain and offset codes) | 2.5 C | 0.56 C (57, 38) | 0.45 C (103, 32) | 0.95 C (14, 43) |
+| trim_error (gain and offset codes) | 2.5 C | 0.56 C (57, 38) | 0.45 C (103, 32) | 0.95 C (14, 43), for these codes (below) |
 | trim_error_mismatch (own, 5 seeds at tt) | 2.5 C | **seed 2 refused**, others 0.28 to 0.56 C | | |
 | resolution_fast, resolution_fine | 1 C, 0.25 C | 0.41, 0.10 C | 0.51, 0.13 C | 0.30, 0.07 C |
 | monotonic (least step, 1.6 and 1.95 V) | 1 count | 12.6, 12.5 | 9.8, 9.9 | 16.4, 16.7 |
@@ -50,7 +50,7 @@ at every corner. The planted faults startup_open, window_off_by_one and trim_bit
 | supply_shift | 1 C | 0.63 C | 0.55 C | 0.86 C |
 | wakeup | 10 us | | **26.3 us** | |
 | startup_1us, startup_1ms | 1 | **0**, 1 | 1, 1 | 1, 1 |
-| untrimmed_spread (σ/mean, 30 samples) | 2 % | 1.98 % | | |
+| untrimmed_spread (σ/mean of the core's I_PTAT at 27 C, 30 samples) | 2 % | 1.98 % | | |
 | active_current | 25 uA | **no figure** | | |
 | powerdown_current | 100 nA | | | 14.3 nA |
 | stability (phase margin), charged_enable_edges | 45 deg, 5 edges | 75.5 deg, 10 | 73.8 deg, 9 | 79.7 deg, 11 |
@@ -58,9 +58,15 @@ at every corner. The planted faults startup_open, window_off_by_one and trim_bit
 | logic_bench, logic_reset | 0 | 0, 0 | | |
 | flow (violations, setup and hold slack) | 0, ≥ 0 | 0, 76.7 ns, 0.135 ns | | |
 
-The rows in bold are missed and stand in `signoff/pending`. untrimmed_spread is met at 1.98 % on signoff's
-seed, but with no margin: over seeds 1, 101 and 202 the extraction gave 2.29, 1.89 and 1.73 % before the
-merge. startup_1us at tt read 516.96 nA 20 us after the 1 us ramp against 508.56 nA at the end, 1.65 % high.
+The rows in bold are missed and stand in `signoff/pending`. At ff_hot the trim_error figure holds for the
+codes of that run: neighbouring codes, which the trim procedure can pick from a part's counts as well, leave a
+larger error at 125 C, because the hot-end upturn of I_OSC lies above the upper trim temperature, so
+trim_error_stretch (1.5 C) at ff_hot is not met by every trim. untrimmed_spread, the σ/mean of the core's
+I_PTAT at 27 C, is met at 1.98 % on signoff's seed, but with no margin: over seeds 1, 101 and 202 the
+extraction gave 2.29, 1.89 and 1.73 % before the merge. The untrimmed I_OSC spreads several times more: the
+mismatch budget puts it at 14.1 % σ/mean at the mid codes and -40 C, against 1.72 % for I_PTAT at 27 C, on the
+schematic of 8a2ba05 (`doc/notes/mismatch_budget.rst`), and the offset word reaches about ±1.7 sigma of it
+there. startup_1us at tt read 516.96 nA 20 us after the 1 us ramp against 508.56 nA at the end, 1.65 % high.
 In the active bench the synthesised controller, simulated as kit cells, reset itself 1.65 us into the
 wake-up with no input asking for it, which is an event of the solver in its latches. The bench now prints
 its currents only for a conversion that runs through the window, so the row has no figure instead of a low
