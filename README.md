@@ -84,15 +84,21 @@ is in `doc/notes/mismatch_budget.rst`.
 
 ### CI time
 
-The budgets are 60 minutes of wall time on 8 cores and 150 CPU-minutes for `make test`, and both are missed,
-so cpu_budget stands in `signoff/pending`. The clean-clone run of c8fbdbc took 4359 s and 541 CPU-minutes
-(user and system time of `.ci/run`): resolution 128, trim 99, model 83, conversion_fine 61, conversion 61,
-active 41, supply 22, flow 7, mismatch 7, sweep 6, startup 4, core_start 4, the fault startup_open 4, and 3
-or less for every other bench. The fault trim_bits_reversed took 0.1, since all of its transistor reads were
-copies of the model bench's. The CPU per bench is the user and system time of every process of the run,
-sampled from /proc every second and summed by run folder. A CI run of an earlier commit with the same
-extracted core did not finish within CI's 120 minutes, so on a machine slower than this one `make test` can
-run past CI's limit.
+The budgets are 60 minutes of wall time on 8 cores and 150 CPU-minutes for `make test`. The last clean-clone
+run, of 99f479a (empty HOME, ../shared beside it, 8 cores), took 2764 s for `make test` and 353 CPU-minutes
+(user and system time of `.ci/run`, read by /usr/bin/time), so it met the wall-time budget and missed the CPU
+budget, and cpu_budget stands in `signoff/pending`. That commit changed documents and the datasheet's table
+writer only. It ended SIGNOFF OPEN for fosse_thermo, every failure on the pending list, and SIGNOFF PASS for
+thermo_core. Its run folder gave the same electrical table and plots as the run of c8fbdbc, byte for byte,
+apart from the pair-offset rows, which it read as 0.98, 1.93 and 0.18 % and 13.8, 20.74 and 16.2 us at tt,
+ss_cold and ff_hot. Why it took 2764 s and 353 CPU-minutes against 4359 s and 541 for c8fbdbc on the same
+benches was not looked into, and its CPU was not split by bench. The run of c8fbdbc took: resolution 128, trim
+99, model 83, conversion_fine 61, conversion 61, active 41, supply 22, flow 7, mismatch 7, sweep 6, startup 4,
+core_start 4, the fault startup_open 4, and 3 or less for every other bench. The fault trim_bits_reversed took
+0.1, since all of its transistor reads were copies of the model bench's. The CPU per bench is the user and
+system time of every process of the run, sampled from /proc every second and summed by run folder. A CI run of
+an earlier commit with the same extracted core did not finish within CI's 120 minutes, so on a machine slower
+than this one `make test` can run past CI's limit.
 
 On this machine, with all eight cores busy, a front-end read costs about one and a half times its CPU on an
 idle machine, so the per-bench figures are of a loaded run. What brought the run down from the earlier ones
