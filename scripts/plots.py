@@ -248,14 +248,18 @@ def pending_figure(reason, unit):
     return f"{match.group(1)} {unit}{match.group(2) or ''}" if match else ""
 
 
+def note_mark(number):
+    """The footnote reference that marks a cell carrying the electrical table's note of that number."""
+    return f" [#note{number}]_"
+
+
 def limit_text(row):
     unit = f" {row['unit']}" if row.get("unit") else ""
     words = [f"≥ {row['min']:g}{unit}"] if "min" in row else []
     words += [f"≤ {row['max']:g}{unit}"] if "max" in row else []
-    if row.get("statistic") and row["name"] in SAMPLED:
-        words.append(f"({row['statistic']} of {SAMPLED[row['name']]}, {row['samples']} samples)")
-    elif row.get("statistic"):
-        words.append(f"({row['statistic']} of {row['samples']} samples)")
+    if row.get("statistic"):
+        sampled = f"{SAMPLED[row['name']]}, " if row["name"] in SAMPLED else ""
+        words.append(f"({row['statistic']} of {sampled}{row['samples']} samples)")
     elif row.get("samples"):
         words.append(f"(each of {row['samples']} samples)")
     return " ".join(words) + " (stretch)" * bool(row.get("stretch"))
@@ -295,7 +299,7 @@ def table_rows(rows, values, pending):
                 continue
             value = worst(row, here)[0]
             text = f"{value:.4g} {unit}".strip()
-            marks = "".join(f" [#note{number}]_" for number, (at, names, _) in enumerate(NOTES, 1)
+            marks = "".join(note_mark(number) for number, (at, names, _) in enumerate(NOTES, 1)
                             if at == corner and name in names)
             cells.append(text + f" (worst of {len(here)})" * (len(here) > 1) + marks)
 
@@ -319,7 +323,7 @@ def electrical_rst(rows, values, pending, run_name):
         out += [f"     - {cell}" if cell else "     -" for cell in line[1:]]
     # a note goes under the table only if one of its cells carries a figure
     for number, (_, _, text) in enumerate(NOTES, 1):
-        if any(f"[#note{number}]_" in cell for line in lines for cell in line):
+        if any(note_mark(number) in cell for line in lines for cell in line):
             out += ["", *textwrap.wrap(text, 110, initial_indent=f".. [#note{number}] ", subsequent_indent="   ")]
     return "\n".join(out) + "\n"
 
